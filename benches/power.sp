@@ -1,0 +1,24 @@
+supply power at steady state
+.param supply={vdd} qcoil=6 code=8 control=0.9
+.include benches/fixture.spice
+
+iref iref 0 20u
+riref iref 0 10meg
+
+.control
+set num_threads=1
+save vsupply#branch tankp tankn
+tran 2p 200n 0 4p
+
+* mean over 40 ns once the amplitude loop has settled; the reference sink is counted
+let current = -1
+meas tran current avg vsupply#branch from=160n to=200n
+if current < 0
+  let supply_volts = @vsupply[dc]
+  let p = -current * supply_volts * 1000
+  echo "p_mw = $&p"
+else
+  echo "power: no supply current measured"
+end
+.endc
+.end

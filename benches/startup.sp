@@ -1,0 +1,26 @@
+startup from enable at the two ends of the tuning range
+.param supply={vdd} qcoil=6 code=15 control=0.2
+.include benches/fixture.spice
+
+* cascoded 20 uA reference
+iref iref 0 20u
+riref iref 0 10meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save tankp tankn
+
+* lowest band, where the tank loss is highest
+tran 2p 300n 0 4p
+wrdata startup_low.txt v(tankp)-v(tankn)
+
+* highest band
+alterparam code=0
+alterparam control=1.6
+reset
+tran 2p 300n 0 4p
+wrdata startup_high.txt v(tankp)-v(tankn)
+.endc
+.end

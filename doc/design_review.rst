@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit, each time by
+reviewers who had no part in it and were given only the specification and the
+plan. The first review (R1 to R8) read the original plan. The second (D1 to
+D7) read the changes made while the first circuit was sized: the
+MIM-coupled nfet gates of the core, the steered tail driven through an nmos
+transconductor, the pmos-input OTA with the set point on the detector gates,
+and the enable switches placed in drains. A further set of cases (P1 to P4)
+came from a reading of the plan and the specification without simulation.
+
+Every finding below names the bench or run that covers it. A bench named
+here runs in CI at tt, ss_cold and ff_hot with coil Q 6 and 8 unless the row
+says otherwise. Where the fix is not built yet, the finding stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - From enable with the steered tail off, a 5T OTA slews VSTEER from
+       the rail, so t90 is 0.3 to 0.8 us.
+     - fatal
+     - While EN is low a transmission gate holds VSTEER on a diode copy of
+       the VSTEER transconductor carrying 10 uA, so the tail starts at about
+       2.3 mA. The OTA tail is cut while EN is low, and the bias filter
+       capacitors stay charged.
+     - ``startup`` bench from a DC point with EN low, at code 15 with 0.2 V
+       and code 0 with 1.6 V (rows startup_time, startup_overshoot).
+   * - R2
+     - The set point read as 2 x (det - rep) or without the rectification
+       deficit puts the amplitude at 0.53 V or above 0.96 V.
+     - fatal
+     - The loop holds V_det = V_rep with the detector gates one set point
+       below the replica's, so A/2 = V_SET + d.
+     - ``detector`` bench (rows detector_balance, detector_deficit) and the
+       amplitude rows.
+   * - R3
+     - At ss_cold the replica follower on the tank common mode cannot
+       conduct.
+     - serious
+     - Detector gates MIM-coupled, detector and replica biased from one
+       resistor string near 1 V.
+     - ``detector`` bench, row detector_sinks (at least 0.1 V).
+   * - R4
+     - At ss_cold and 7 mA the core stack does not fit 1.62 V.
+     - fatal
+     - pfet_01v8_lvt pair with its well on TAIL; the nfet gates are
+       MIM-coupled and biased 0.45 V_SG above the common mode (see P1).
+     - ``bias`` bench, row tail_headroom; ``startup`` at ss_cold.
+   * - R5
+     - With the varactor gates on the tank, raising VCTRL at ff_hot folds
+       the tuning back.
+     - serious
+     - Varactor gates MIM-coupled and biased at 0.9 VDD; the varactor is
+       sized on the accumulation to depletion branch alone.
+     - ``tune`` bench (row varactor_range) and ``freq`` (rows
+       tuning_range_low, tuning_range_high). The 0.1 V sweep that shows
+       monotonic tuning was run outside CI for the tuning network alone at
+       the three corners, and is pending as a model check.
+   * - R6
+     - A start-up gain of 2.5 from the fixed tail alone bloats the core.
+     - serious
+     - Start-up is budgeted on the enable current, fixed part plus preset.
+     - ``bias`` bench, row enable_current; ``startup`` at code 15.
+   * - R7
+     - An enable synchroniser in the control logic deadlocks or delays
+       start-up.
+     - serious
+     - EN is asynchronous and goes straight to the analog blocks.
+     - The control logic is not built yet (pending).
+   * - R8
+     - CI time undercounted.
+     - serious
+     - Benches are counted in cycles from one timed whole-circuit run; the
+       CI log records the wall time of ``signoff run``.
+     - ``.ci/run`` output.
+   * - D1
+     - The OTA's output cannot reach the VSTEER that a 2/1 transconductor
+       needs, so at ff_hot the amplitude stops at 0.48 V.
+     - fatal
+     - Transconductor widened to 16/1 um, so the largest steered current
+       needs VSTEER below 0.9 V; the preset diode is a 16/1 copy at 10 uA.
+     - Amplitude rows at every corner.
+   * - D2
+     - The common-mode tap's 25 kohm Thevenin resistance adds 0.2 V of level
+       shift, so the nfet drains clip the swing at ff_hot.
+     - serious
+     - Tap resistors cut to 10 kohm a side, leaving about 40 mV of extra
+       shift.
+     - Amplitude rows at ff_hot.
+   * - D3
+     - The set point follows resistor spread and temperature: 0.75 V at res
+       low and -40 C, 1.18 V at res high and 125 C, before scaling.
+     - serious
+     - Still open: V_SET must become a ratio of like resistors with a
+       falling temperature slope.
+     - Pending, with P2.
+   * - D4
+     - At ss_cold the nfet gates start from the EN-low level, the tail starts
+       near 1.2 mA, and t90 reaches 183 ns.
+     - serious
+     - Still open: hold the core's gate bias while EN is low.
+     - ``startup`` at ss_cold; pending.
+   * - D5
+     - OTA and string headroom are thin at ss_cold.
+     - minor
+     - String lowered: VBREP is 1.14 V at tt.
+     - ``startup`` and ``alc_step`` at ss_cold.
+   * - D6
+     - The string values stated in the plan did not match the simulated
+       voltages.
+     - minor
+     - This manual states the simulated values.
+     - ``detector`` bench prints the string voltages.
+   * - D7
+     - The settled amplitude depended on the length of the run while the
+       loop crept.
+     - minor
+     - Bench lengths were set after D1 and D2 were fixed.
+     - ``startup`` takes its final value over the last 20% of 300 ns.
+   * - P1
+     - At ss_cold, Q 6 and 2.3 mA a loop gain of 2.5 needs devices whose
+       gates add about 2 pF when the nfet gate rides on the tank.
+     - fatal
+     - nfet gates MIM-coupled and biased from a divider between TAIL and the
+       sensed common mode, so V_GS and V_SG no longer add in full.
+     - ``bias`` and ``startup`` at ss_cold.
+   * - P2
+     - The set point leaves the 20% window where resistor spread and
+       temperature cross (high resistance at 125 C, low at -40 C).
+     - serious
+     - Still open, as D3.
+     - Pending: the crossings are not among the signed-off corners.
+   * - P3
+     - A circuit that cannot start at code 15 passes every row, because
+       startup names no code and freq starts settled.
+     - serious
+     - ``startup`` runs at code 15 with 0.2 V and at code 0 with 1.6 V at
+       every corner and Q, and each case is held to the rows.
+     - ``startup`` bench.
+   * - P4
+     - Code overlap can pass in the model while the transistors leave
+       gaps, because the varactor's C-V is averaged over the swing only in
+       the circuit.
+     - serious
+     - The transistors' tuning range at codes 0 and 15 is held to at least
+       1.2 code steps from ``freq``'s runs. Averaging the C-V over the swing
+       in the model is pending with the model.
+     - ``freq`` bench, rows tuning_range_low and tuning_range_high.

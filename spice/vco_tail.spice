@@ -1,0 +1,32 @@
+.subckt vco_tail vdd vss iref en vsteer tail ibn
+* reference diode, one unit at 20 uA
+xmdio iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias filter, corner near 110 kHz; the caps sit on vdd so supply ripple is common to gate and source
+xrf iref gfix vss sky130_fd_pr__res_high_po w=0.35 l=99
+xcf1 gfix vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcf2 gfix vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* fixed part, 87.5 units for 1.75 mA, 35% of the 5 mA nominal
+xmfix drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=350 l=0.5 nf=50 ad=50.75 as=52.78 pd=364.5 ps=379.1
+
+* steered part, 50 times its diode
+xmsteer drain gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=0.5 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
+xmsdio gsteer gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+
+* vsteer transconductor, wide so that 150 uA, 7.5 mA steered, needs vsteer below 0.9 V
+xnsteer gsteer vsteer vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* enable switch in the drain, so that the gates keep their bias and caps while disabled
+xmsw tail enb drain drain sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+
+* enable inverter
+xmie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnie enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nmos bias for the loop and the buffer, 20 uA, long devices for matching
+* taken ahead of the tail's filter, so that the set point follows iref within the loop's bandwidth
+xmibn ibn iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnibn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcibn ibn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends
