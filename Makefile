@@ -14,8 +14,17 @@ coil-netlist:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the whole sign-off, with its wall time and its longest single ngspice run in the log;
+# a run's time is from its command file being written to its log's last write
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@start=$$(date +%s); status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; end=$$(date +%s); \
+	echo "timing: signoff run took $$((end - start)) s of wall time"; \
+	longest=$$(find build/signoff/vco -name run.log.cmd | while read -r cmd; do \
+		dir=$$(dirname "$$cmd"); [ -f "$$dir/run.log" ] || continue; \
+		echo "$$(( $$(stat -c %Y "$$dir/run.log") - $$(stat -c %Y "$$cmd") )) $$dir"; done | sort -n | tail -n 1); \
+	if [ -z "$$longest" ]; then echo "timing: no run log found under build/signoff/vco" >&2; exit 1; fi; \
+	echo "timing: longest single run $${longest%% *} s, $${longest#* }"; \
+	exit $$status
 
 test: unit signoff
 

@@ -8,7 +8,8 @@ riref iref 0 10meg
 .control
 set num_threads=1
 save tankp tankn outp outn
-tran 2p 100n 0 4p
+* 200 ns from enable, so that the slowest start (ss_cold, t90 near 120 ns) has settled
+tran 2p 200n 0 4p
 let vd = v(tankp) - v(tankn)
 let vdiv = v(outp) - v(outn)
 
@@ -17,10 +18,10 @@ let t1 = -1
 let t2 = -1
 let vmax = -1
 let vmin = 1
-meas tran t1 when vd=0 rise=1 td=75n
-meas tran t2 when vd=0 rise=51 td=75n
-meas tran vmax max vdiv from=80n to=100n
-meas tran vmin min vdiv from=80n to=100n
+meas tran t1 when vd=0 rise=1 td=175n
+meas tran t2 when vd=0 rise=51 td=175n
+meas tran vmax max vdiv from=180n to=200n
+meas tran vmin min vdiv from=180n to=200n
 if t1 > 0 & t2 > t1 & vmax > vmin
   let f = 50 / (t2 - t1) / 1e9
   let vdiv_peak = (vmax - vmin) / 2

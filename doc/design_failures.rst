@@ -75,3 +75,55 @@ the first tuning network tuned 2.42 to 3.26 GHz. Padding centred on
 frequency goes as the inverse root of capacitance. The padding is now 1.04 pF,
 which places code 15 at 0.2 V near 2.22 GHz and code 8 at 0.9 V near
 2.42 GHz. Layout will take the extracted wiring out of this padding.
+
+The reference step reached the loop only through the tail filter
+-----------------------------------------------------------------
+The first ``alc_step`` runs rang by 15.4% at ss_cold, Q 8, against a limit of
+15%. The bench steps IREF, but IBN, which feeds the set-point string, was
+mirrored from the filtered tail gate, so the step reached the set point
+through a filter of about 1.4 us and the loop saw a slow ramp rather than a
+step. A 10 kohm zero in series with the compensation cap gave 14.5%. IBN is
+now mirrored from the unfiltered diode on IREF (its 4/0.5 pfet takes its
+gate from IREF), so the set point steps with the reference while the tail
+stays filtered. The step then rang by 48% at ff_hot, Q 8 (next entry).
+
+Detector and replica saw the set-point step through unequal paths
+-----------------------------------------------------------------
+With IBN unfiltered, a set-point step reached the detector's gates through
+their 50 kohm feeds and coupling caps, but reached the replica's gates
+directly, so for some 20 ns the OTA saw an error that the tank did not have,
+and the envelope rang by 48% at ff_hot, Q 8. The replica's gates are now fed
+through matched 50 kohm resistors with 14x14 um MIM caps to VSS, so both
+sides move together. ``alc_step`` then gives a ring of 9.9% at ff_hot, Q 8,
+and 0% at the other five cases (schematic, ``signoff sim`` of ``alc_step``
+at all corners).
+
+Tuning range shrank at ss_cold with the swing
+---------------------------------------------
+With the varactor gates biased at 0.9 VDD, the transistors' tuning range at
+ss_cold was 0.95 code steps at code 15 and 1.12 at code 0, below the 1.2
+held by the project's rows, although the small-signal range of the tuning
+network alone met 1.6 LSB. The gates swing by about a third of a volt
+around their bias, and near 1.6 V of control their peaks returned into
+accumulation, so the swing-averaged capacitance changed less than the
+small-signal one. The bias is now 0.85 VDD (``xrtop`` 16.5 um), which gave
+1.30 and 1.39 code steps at ss_cold and 2.29 and 2.18 at ff_hot in
+``freq``; a 0.1 V sweep of the large-signal capacitance, run outside CI,
+stayed monotonic at ff_hot and ss_cold.
+
+Start-up overshoot in the highest band at Q 8
+---------------------------------------------
+After the two loop fixes above, the whole ``signoff run`` gave a start-up
+overshoot of 15.5% at tt, Q 8, code 0 with 1.6 V of control, against a limit
+of 15%, and up to 17.8% over the mismatch samples. A run that saved the loop
+nodes showed the cause. At enable the detector sees no swing, so the OTA
+slews VSTEER up with its whole tail current; the 10 kohm zero resistor turned
+that current into an instant step of 70 mV, and the steered tail device,
+which sits near weak inversion at tt, followed some 10 ns later with a tail
+current of 2.8 mA against the 2.45 mA it settles at, just as the swing built
+up. Without the resistor the overshoot was 6.5% with a smaller preset, but
+``alc_step`` then rang by 14.6% at ff_hot, Q 8. The resistor is now 5 kohm
+and the preset 7.5 uA instead of 10 uA; dev runs of the generated decks gave
+an overshoot of 9.0% at tt, Q 8, a ring of 6.8% at ff_hot, Q 8, and a t90 of
+117 ns at ss_cold, Q 6 (schematic). A 52 um compensation cap with 5 kohm
+rang 0% but took t90 at ss_cold to 156 ns, and was not kept.

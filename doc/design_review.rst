@@ -59,7 +59,8 @@ says otherwise. Where the fix is not built yet, the finding stands in
      - With the varactor gates on the tank, raising VCTRL at ff_hot folds
        the tuning back.
      - serious
-     - Varactor gates MIM-coupled and biased at 0.9 VDD; the varactor is
+     - Varactor gates MIM-coupled and biased at 0.85 VDD, so that their
+       swing stays off accumulation at 1.6 V of control; the varactor is
        sized on the accumulation to depletion branch alone.
      - ``tune`` bench (row varactor_range) and ``freq`` (rows
        tuning_range_low, tuning_range_high). The 0.1 V sweep that shows

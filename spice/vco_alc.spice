@@ -48,12 +48,14 @@ xrdg2 otatail src2 vss sky130_fd_pr__res_high_po w=0.35 l=9
 xnm1 pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnm2 vsteer pmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* loop compensation on vsteer, its 10k series resistor places a zero near the 5 MHz crossover
+* loop compensation on vsteer; the 5k series resistor places a zero for phase margin at ff_hot, and is
+* kept small because at enable the ota slews with its whole tail current, stepping vsteer by i x r
 xcc vsteer comp sky130_fd_pr__cap_mim_m3_1 w=37 l=37
-xrcomp comp vss vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrcomp comp vss vss sky130_fd_pr__res_high_po w=0.35 l=4.5
 
-* preset: a diode copy of the vsteer transconductor at 10 uA, 0.5 mA steered, holds vsteer while en is low
-xmpre0 vpreset pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* preset: a diode copy of the vsteer transconductor at 7.5 uA, about 0.37 mA steered, holds vsteer
+* while en is low; set so that the ota's slew after enable does not overshoot the highest band at q 8
+xmpre0 vpreset pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnpre0 vpreset vpreset vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xnpre vsteer enb vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre vsteer en vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
