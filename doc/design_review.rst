@@ -138,8 +138,14 @@ says otherwise. Where the fix is not built yet, the finding stands in
      - The set point leaves the 20% window where resistor spread and
        temperature cross (high resistance at 125 C, low at -40 C).
      - serious
-     - Still open, as D3.
-     - Pending: the crossings are not among the signed-off corners.
+     - Still open, as D3. Runs at four crossings show the set point leaving
+       its window (balance at 0.960 V and 0.672 V at the tt crossings), while
+       the amplitude stays between 0.646 and 0.920 V because the tail's fixed
+       part and its largest current bracket it. Start-up overshoots by 18.5%
+       at tt with low resistance at -40 C, Q 8.
+     - ``crossings`` configuration (``detector`` and ``startup`` at the four
+       crossings, rows amplitude, startup_time, startup_overshoot,
+       detector_balance and detector_sinks); the misses are pending.
    * - P3
      - A circuit that cannot start at code 15 passes every row, because
        startup names no code and freq starts settled.

@@ -69,9 +69,26 @@ The project's own rows:
 | detector_sinks | at least 0.1 V | 0.124 V | ss_cold | met, schematic |
 
 The detector balances above its window at ff_hot because the set point is
-a mirrored IREF in one res_high_po and follows the resistor's spread and
-temperature. The settled amplitude at that corner is still inside its row
-(0.906 V). Every open item, with its reason and best figure, is listed in
+a mirrored IREF in one res_high_po, which follows the resistor's spread and
+temperature and, through the mirrors, the supply. The settled amplitude at
+that corner is still inside its row (0.906 V).
+
+A second configuration, `signoff/crossings.toml`, runs the `detector` and
+`startup` benches at four corners outside the locked set, where resistor
+spread, temperature and process cross. Its figures come from a
+`signoff run` of that configuration on this revision, on the schematic.
+
+| Corner | Process, supply, temperature, passives | Amplitude | t90 | Overshoot | Detector balance |
+|---|---|---|---|---|---|
+| tt_res_high_hot | tt, 1.8 V, 125 C, high | 0.865 to 0.920 V | 92.7 ns | 0.3% | 0.960 V (missed) |
+| tt_res_low_cold | tt, 1.8 V, -40 C, low | 0.701 to 0.727 V | 51.6 ns | 18.5% (missed) | 0.672 V (missed) |
+| ss_res_low_cold | ss, 1.62 V, -40 C, low | 0.646 to 0.676 V | 98.3 ns | 6.8% | below 0.64 V (missed) |
+| ff_res_high_hot | ff, 1.62 V, 125 C, high | 0.790 to 0.890 V | 96.9 ns | 0.4% | 0.923 V (missed) |
+
+The amplitude stays inside 0.64 to 0.96 V at the crossings only because the
+tail's fixed part and its largest current bracket it, and the start-up
+overshoot misses at tt_res_low_cold, Q 8. `doc/design_failures.rst` gives the
+causes. Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which `make test` prints.
 
 ![Envelope of the tank swing from enable](doc/plots/startup.png)
@@ -86,7 +103,7 @@ At ss_cold, code 15 and Q 6 the swing becomes visible only after about
 | Command | What it does |
 |---|---|
 | `make` | the whole circuit (`top` bench) at tt, Q 6 and 8, printing frequency and divider swing |
-| `make test` | the unit tests of the measurements, then the whole `signoff run` with its timing |
+| `make test` | the unit tests of the measurements, then the whole `signoff run` of each configuration with its timing |
 | `make BENCH` | one bench at tt, for example `make startup` |
 | `make coil-netlist` | types `spice/coil.spice` out from `model/coil_netlist.py` |
 
@@ -138,9 +155,10 @@ points a cycle.
 | alc_step | 800 ns with the reference stepped by -20% and back |
 | detector | 120 ns a swing, read over the last 20 ns |
 
-The whole `signoff run` took 482 s of wall time on 8 cores, and its longest
-single run was 152 s (`alc_step`, ff_hot, Q 6). `make test` prints both
-figures.
+The whole `signoff run` of `signoff/vco.toml` took 482 s of wall time on 8
+cores, and its longest single run was 152 s (`alc_step`, ff_hot, Q 6). That
+of `signoff/crossings.toml` took about 150 s. `make test` prints these
+figures for each configuration.
 
 ## Documents
 
