@@ -135,7 +135,8 @@ hot, so the set point's two largest terms partly cancel there. The
 ``crossings`` configuration runs the ``detector`` and ``startup`` benches at
 four corners outside the locked set (tt with high resistance at 125 C, tt
 with low resistance at -40 C, ss with low resistance at -40 C and 1.62 V, ff
-with high resistance at 125 C and 1.62 V). The detector then balances its
+with high resistance at 125 C and 1.62 V). In its ``signoff run`` on the
+schematic, the detector balances its
 replica at 0.960 V and 0.672 V at the two tt crossings, against a window of
 0.72 to 0.88 V, and below the lowest driven swing at ss with low resistance
 (0.591 V in one run outside CI with a 0.48 V case added). The settled
@@ -145,15 +146,16 @@ high end. At tt with low resistance and cold, Q 8, code 0, the loop has no
 authority left, and the start-up envelope overshoots by 18.5% while the
 core's gate bias settles.
 
-Operating-point runs of the set-point string at tt (outside CI) separate the
-causes. The set point is 0.289 V at 27 C, 0.273 V at -40 C and 0.316 V at
+Operating-point runs of the schematic's set-point string at tt, outside CI,
+separate the causes. The set point is 0.289 V at 27 C, 0.273 V at -40 C and 0.316 V at
 125 C. The res_high_po body has a temperature coefficient of +0.05%/K, and
 the mirrored current rises by about 0.04%/K. The current is 20.4 uA at
 1.62 V and 23.2 uA at 1.98 V, because the 4/0.5 um pfet that copies IREF onto
 IBN and the two later mirror stages see drain voltages that follow the
 supply. Two thirds of that comes from the IBN copy. The sheet resistance
 moves the set point by +14% and -15%. The detector's own scale, the balance
-amplitude over the set point, rises from 2.73 at -40 C to 2.84 at 125 C.
+amplitude over the set point, rises from 2.73 at -40 C to 2.84 at 125 C
+(``detector`` bench at tt, outside CI).
 A res_high_po and res_xhigh_po series string was tried for a falling slope,
 but res_xhigh_po loses its temperature coefficient in ngspice (0.2% over
 -40 to 125 C), so it cannot be relied on. The fix is not built. It needs a set

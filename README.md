@@ -134,9 +134,9 @@ spacing, 2.5 turns). Its inductance, 2.01 nH, comes from Jenei's
 closed-form expression (Jenei, Nauwelaers and Decoutere, IEEE JSSC 2002, as
 given in the inductor thesis, section 1.5.3), in `model/coil.py`. The series
 branch carries one skin and proximity section, so that its resistance
-doubles near 2.5 GHz and Q falls above the band. The drawn geometry alone
-gives Q 3.1 at 2.44 GHz (the met5 DC resistance by itself would limit it to
-6.7), so the series loss is scaled by a factor set from `qcoil`, which gives
+doubles near 2.5 GHz and Q falls above the band. With the loss of the spiral's
+geometry alone, `model/coil_netlist.py` gives Q 3.1 at 2.44 GHz (the met5 DC
+resistance by itself would limit it to 6.7), so the series loss is scaled by a factor set from `qcoil`, which gives
 Q 6 or 8 at 2.44 GHz, differential with both ends driven. The oxide and
 substrate branches are not scaled.
 
@@ -155,10 +155,12 @@ points a cycle.
 | alc_step | 800 ns with the reference stepped by -20% and back |
 | detector | 120 ns a swing, read over the last 20 ns |
 
-The whole `signoff run` of `signoff/vco.toml` took 482 s of wall time on 8
-cores, and its longest single run was 152 s (`alc_step`, ff_hot, Q 6). That
-of `signoff/crossings.toml` took about 150 s. `make test` prints these
-figures for each configuration.
+In one `make signoff` run of this circuit, the whole `signoff run` of
+`signoff/vco.toml` took 482 s of wall time on 8 cores, and its longest single
+run was 152 s (`alc_step`, ff_hot, Q 6). That of `signoff/crossings.toml`
+took about 150 s. `make test` prints these figures for each configuration.
+`signoff/blocks.toml` holds the leaf blocks and the two benches that both
+configurations run.
 
 ## Documents
 
