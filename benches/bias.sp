@@ -21,7 +21,7 @@ xcoil tankp tankn 0 coil qcoil={qcoil}
 set num_threads=1
 op
 let vsd = v(vdd) - v(xtail.drain)
-let satfix = @m.xtail.xmfix.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let satfix = @m.xtail.xmfix0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let satsteer = @m.xtail.xmsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let enable_ma = abs(@m.xtail.xmsw.msky130_fd_pr__pfet_01v8_lvt[id]) * 1000
 let saturation = abs(satfix)
@@ -31,5 +31,21 @@ end
 let headroom = vsd - saturation
 echo "tail_headroom_v = $&headroom"
 echo "enable_current_ma = $&enable_ma"
+
+* mirror copies at both ends of the supply range, as a share of their mean
+alterparam supply = 1.62
+reset
+op
+let ibn_low = @m.xtail.xnibn.msky130_fd_pr__nfet_01v8[id]
+let fix_low = @m.xtail.xmfix0.msky130_fd_pr__pfet_01v8_lvt[id]
+alterparam supply = 1.98
+reset
+op
+let ibn_high = @m.xtail.xnibn.msky130_fd_pr__nfet_01v8[id]
+let fix_high = @m.xtail.xmfix0.msky130_fd_pr__pfet_01v8_lvt[id]
+let ibn_spread = 100 * abs(ibn_high - op2.ibn_low) / abs(ibn_high + op2.ibn_low)
+let fix_spread = 100 * abs(fix_high - op2.fix_low) / abs(fix_high + op2.fix_low)
+echo "ibn_spread_pct = $&ibn_spread"
+echo "fix_spread_pct = $&fix_spread"
 .endc
 .end

@@ -31,9 +31,9 @@ xdivider outp outn vdivider 0 divider_load
 vdivider dividersrc 0 {vdd}
 rdivider dividersrc vdivider 0.2
 
-* enable at 1 ns with a 100 ps edge through 1k
-venable enablesrc 0 pwl(0 0 1n 0 1.1n {supply})
+* enable at t_enable with a 100 ps edge through 1k
+venable enablesrc 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {supply})
 renable enablesrc en 1k
 
 * the 1 mV differential kick at enable, 2 fC into about 2 pF
-ikick tankn tankp pulse(0 20u 1n 10p 10p 100p)
+ikick tankn tankp pulse(0 20u {t_enable} 10p 10p 100p)

@@ -3,9 +3,10 @@
 xccp tankp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn tankn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* gate bias near 0.9 V from a 36 uA divider
+* gate bias near 0.9 V from a 36 uA divider, cut at its foot while en is low
 xrtop vdd gbias vss sky130_fd_pr__res_high_po w=0.35 l=24
-xrbot gbias vss vss sky130_fd_pr__res_high_po w=0.35 l=24
+xrbot gbias gfoot vss sky130_fd_pr__res_high_po w=0.35 l=24
+xnfoot gfoot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrgp gbias gatep vss sky130_fd_pr__res_high_po w=0.35 l=49
 xrgn gbias gaten vss sky130_fd_pr__res_high_po w=0.35 l=49
 

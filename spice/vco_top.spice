@@ -5,9 +5,8 @@ xtail vdd vss iref en vsteer tail ibn vco_tail
 xalc tankp tankn en vsteer ibn vdd vss vco_alc
 xbuf tankp tankn outp outn ibn en vdd vss vco_buf
 
-* estimated wire loads
-cwtankp tankp vss 20f
-cwtankn tankn vss 20f
+* estimated wire loads of the undrawn blocks; the tank's wiring comes from the extracted core and
+* tuning network, which abut at their tank ports
 cwtail tail vss 15f
 cwsteer vsteer vss 5f
 cwibn ibn vss 10f
