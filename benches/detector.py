@@ -7,7 +7,8 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-COLUMNS = ["peak", "gap", "sink_detector", "sink_replica", "gate_replica", "gate_detector", "gate_swing"]
+COLUMNS = ["peak", "gap", "sink_detector", "sink_replica", "gate_replica", "gate_detector", "gate_swing",
+           "ota_current"]
 
 
 def read_cases(path):
@@ -53,13 +54,13 @@ def figures(cases, temperature):
     predicted = weak_inversion_gap(cases["gate_swing"][driven] / 2, set_point, slope, temperature)
     error_mv = (cases["gap"][driven] - predicted) * 1000
 
-    # amplitude at which the loop balances, between the driven cases
+    # amplitude at which the ota's output current crosses zero, between the driven cases
     order = np.argsort(cases["peak"][driven])
     peaks = cases["peak"][driven][order]
-    gaps = cases["gap"][driven][order]
-    if not (np.all(np.diff(gaps) > 0) and gaps[0] <= 0 <= gaps[-1]):
-        raise ValueError("the detector does not cross its replica inside the driven amplitudes")
-    balance = float(np.interp(0.0, gaps, peaks))
+    currents = cases["ota_current"][driven][order]
+    if not (np.all(np.diff(currents) < 0) and currents[0] >= 0 >= currents[-1]):
+        raise ValueError("the ota's current does not fall through zero inside the driven amplitudes")
+    balance = float(np.interp(0.0, -currents, peaks))
 
     sinks = np.concatenate([cases["sink_detector"], cases["sink_replica"]])
     return {
