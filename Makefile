@@ -1,11 +1,13 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/vco.toml
 
 # whole circuit at the typical corner, printing its figures
 all: top
 
-top startup freq power push alc_step bias detector tune coil:
+top startup freq power push alc_step bias detector tune tune_swing standby coil:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 coil-netlist:
@@ -14,22 +16,51 @@ coil-netlist:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off of each configuration, with its wall time and its longest single ngspice run
-# in the log; a run's time is from its command file being written to its log's last write
-CONFIGS = signoff/vco.toml signoff/crossings.toml
+# the whole sign-off of each configuration, with its wall time, its cpu time (every ngspice and
+# checker process it waited for) and its longest single run in the log; a run's time is from its
+# command file being written to its log's last write
+CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml
 
-signoff:
-	@status=0; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); start=$$(date +%s); \
-		$(SIGNOFF) run $$config || status=1; end=$$(date +%s); \
-		echo "timing: signoff run of $$name took $$((end - start)) s of wall time"; \
+signoff: layout
+	@mkdir -p build; status=0; wall=0; cpu=0; TIMEFORMAT='%R %U %S'; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ time { $(SIGNOFF) run $$config 2>&3 || status=1; }; } 3>&2 2> build/time_$$name.txt; \
+		read -r real user system < build/time_$$name.txt; \
+		used=$$(awk -v u=$$user -v s=$$system 'BEGIN { printf "%.0f", u + s }'); \
+		wall=$$(awk -v a=$$wall -v b=$$real 'BEGIN { printf "%.0f", a + b }'); cpu=$$((cpu + used)); \
+		echo "timing: signoff run of $$name took $${real%.*} s of wall time and $$used s of cpu time"; \
 		longest=$$(find build/signoff/$$name -name run.log.cmd | while read -r cmd; do \
 			dir=$$(dirname "$$cmd"); [ -f "$$dir/run.log" ] || continue; \
 			echo "$$(( $$(stat -c %Y "$$dir/run.log") - $$(stat -c %Y "$$cmd") )) $$dir"; done | sort -n | tail -n 1); \
 		if [ -z "$$longest" ]; then echo "timing: no run log found under build/signoff/$$name" >&2; exit 1; fi; \
 		echo "timing: longest single run of $$name $${longest%% *} s, $${longest#* }"; \
-	done; exit $$status
+	done; \
+	echo "timing: all sign-off runs took $$wall s of wall time and $$cpu s ($$((cpu / 60)) min) of cpu time"; \
+	exit $$status
+
+# mismatch: 100 detector samples at each locked corner and 20 start-ups at tt, Q 6, recorded in doc/
+MONTECARLO = build/montecarlo
+
+montecarlo: layout
+	mkdir -p $(MONTECARLO)
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) detector --corner $$corner --samples 100 --out $(MONTECARLO)/detector_$$corner; done
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at qcoil=6 --samples 20 --out $(MONTECARLO)/startup_tt
+	$(PYTHON) benches/montecarlo.py --out doc/montecarlo.rst \
+		--run "detector, tt" detector_balance_mismatch $(MONTECARLO)/detector_tt 100 \
+		--run "detector, ss_cold" detector_balance_mismatch $(MONTECARLO)/detector_ss_cold 100 \
+		--run "detector, ff_hot" detector_balance_mismatch $(MONTECARLO)/detector_ff_hot 100 \
+		--run "startup, tt, Q 6" amplitude_mismatch $(MONTECARLO)/startup_tt 20
+
+# the drawn core and tuning network; the kit's device cells come from magic, the blocks from klayout.db
+layout:
+	mkdir -p build/core_devices build/gds
+	cd build/core_devices && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco_core_devices.tcl > magic.log 2>&1
+	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+	mkdir -p build/tune_devices
+	$(PYTHON) layout/vco_tune.py build/gds/vco_tune.gds
 
 test: unit signoff
 
-.PHONY: all top startup freq power push alc_step bias detector tune coil coil-netlist unit signoff test
+.PHONY: all top startup freq power push alc_step bias detector tune tune_swing standby coil coil-netlist unit signoff layout montecarlo test

@@ -124,7 +124,8 @@ def moving_average(values, width):
     return (total[high] - total[low]) / (high - low)
 
 
-def ring_percent(times, amplitudes, t_step, t_end, tail_fraction=0.2, smooth_cycles=9, hysteresis_fraction=0.05):
+def ring_percent(times, amplitudes, t_step, t_end, tail_fraction=0.2, smooth_cycles=9, hysteresis_fraction=0.05,
+                 least_excursion_fraction=0.02):
     times = np.asarray(times, dtype=float)
     amplitudes = np.asarray(amplitudes, dtype=float)
     inside = (times >= t_step) & (times <= t_end)
@@ -134,13 +135,16 @@ def ring_percent(times, amplitudes, t_step, t_end, tail_fraction=0.2, smooth_cyc
     # Cycle-to-cycle ripple is removed by a centred average over smooth_cycles, and what is left of it
     # is ignored by a hysteresis of hysteresis_fraction of the first excursion.
     smoothed = moving_average(amplitudes[inside], smooth_cycles)
-    deviation = smoothed - settled_amplitude(times[inside], smoothed, tail_fraction)
+    settled = settled_amplitude(times[inside], smoothed, tail_fraction)
+    deviation = smoothed - settled
 
-    # first excursion, then the next extreme of the opposite sign
+    # first excursion, then the next extreme of the opposite sign; a step that barely moves the
+    # swing leaves the ratio to ripple and numerical noise, so it gives no figure
     first_index = np.argmax(np.abs(deviation))
     first = deviation[first_index]
-    if first == 0:
-        return 0.0
+    if abs(first) < least_excursion_fraction * abs(settled):
+        raise ValueError(f"first excursion {abs(first):.3g} V is under {100 * least_excursion_fraction:g}% of the "
+                         f"settled {settled:.3g} V, too small to judge ringing")
     hysteresis = hysteresis_fraction * abs(first)
     opposite = -np.sign(first) * deviation[first_index:]
     beyond = np.flatnonzero(opposite > hysteresis)

@@ -1,5 +1,5 @@
 supply power at steady state
-.param supply={vdd} qcoil=6 code=8 control=0.9
+.param supply={vdd} qcoil=6 code=8 control=0.9 t_enable=1n
 .include benches/fixture.spice
 
 iref iref 0 20u
@@ -8,7 +8,7 @@ riref iref 0 10meg
 .control
 set num_threads=1
 save vsupply#branch tankp tankn
-tran 2p 200n 0 4p
+tran 4p 200n 0 8p
 
 * mean over 40 ns once the amplitude loop has settled; the reference sink is counted
 let current = -1

@@ -1,5 +1,5 @@
 supply pushing near 2.44 GHz
-.param supply=1.75 qcoil=6 code=8 control=0.9
+.param supply=1.75 qcoil=6 code=8 control=0.9 t_enable=1n
 .include benches/fixture.spice
 
 iref iref 0 20u
@@ -14,7 +14,7 @@ let failed = 0
 foreach volts 1.75 1.85
   alterparam supply = $volts
   reset
-  tran 2p 156n 0 4p
+  tran 4p 156n 0 8p
   let vd = v(tankp) - v(tankn)
   let t1 = -1
   let t2 = -1

@@ -1,5 +1,5 @@
 startup from enable at the two ends of the tuning range
-.param supply={vdd} qcoil=6 code=15 control=0.2
+.param supply={vdd} qcoil=6 code=15 control=0.2 t_enable=1n
 .include benches/fixture.spice
 
 * cascoded 20 uA reference
@@ -13,14 +13,14 @@ set wr_vecnames
 save tankp tankn
 
 * lowest band, where the tank loss is highest
-tran 2p 300n 0 4p
+tran 4p 250n 0 8p
 wrdata startup_low.txt v(tankp)-v(tankn)
 
 * highest band
 alterparam code=0
 alterparam control=1.6
 reset
-tran 2p 300n 0 4p
+tran 4p 250n 0 8p
 wrdata startup_high.txt v(tankp)-v(tankn)
 .endc
 .end

@@ -136,6 +136,14 @@ def test_ring_smooth_settle(tmp_path, ripple):
     assert envelope.ring_percent(times, amplitudes, 30e-9, 200e-9) < 2
 
 
+def test_ring_fails_on_a_step_too_small(tmp_path):
+    low = 0.99 * FINAL
+    shape = lambda time: low + ringing(time, 30e-9, FINAL - low, 0.3)
+    times, amplitudes = measure(write_wrdata(tmp_path / "small.txt", *oscillation(shape, 180e-9)))
+    with pytest.raises(ValueError, match="too small"):
+        envelope.ring_percent(times, amplitudes, 30e-9, 180e-9)
+
+
 def test_ripple_on_ringing(tmp_path):
     low = 0.8 * FINAL
     modulation = lambda time: 1 + 0.01 * np.sin(2 * np.pi * FREQUENCY / 2.5 * time)
