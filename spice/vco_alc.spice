@@ -43,31 +43,39 @@ xkeeprep rep ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1
 
 * ota tail, 20 uA, cut in its drain while en is low
 xmota otasw pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmotasw otatail enb otasw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmotasw otatail enbd otasw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 1 uA kept on while disabled, so the load mirror is biased when the tail returns and vsteer takes no kick
+xmotakeep otatail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* long pmos pair without degeneration, so that 2.8 pF gives 5 MHz and 7 V/us
-xmin1 pmirror rep otatail otatail sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmin2 vsteer det otatail otatail sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* long pmos pair and load, 8/4 and 4/4, for the offset; the load stays small so that it settles fast at enable
+xmin1 pmirror rep otatail otatail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmin2 vsteer det otatail otatail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos mirror load
-xnm1 pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnm2 vsteer pmirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnm1 pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnm2 vsteer pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop compensation on vsteer; the 5k series resistor places a zero for phase margin at ff_hot, and is
 * kept small because at enable the ota slews with its whole tail current, stepping vsteer by i x r
 xcc vsteer comp sky130_fd_pr__cap_mim_m3_1 w=37 l=37
 xrcomp comp vss vss sky130_fd_pr__res_high_po w=0.35 l=4.5
 
-* preset: a diode copy of the vsteer transconductor at 7.5 uA, about 0.37 mA steered, holds vsteer
-* while en is low; set so that the ota's slew after enable does not overshoot the highest band at q 8
-xmpre0 vpreset pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* preset: a diode copy of the vsteer transconductor at 2.5 uA, about 0.12 mA steered, holds vsteer
+* while en is low and through the hold; the core starts on the fixed part, which alone nearly reaches
+* the set amplitude in the highest band at q 8
+xmpre0 vpreset pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnpre0 vpreset vpreset vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xnpre vsteer enb vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpre vsteer en vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpre vsteer enbd vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpre vsteer end vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* enable inverter
-xmie enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnie enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold: the preset keeps vsteer for about 15 ns after enable, so the ota acts only once the swing it reads has built
+xrhold en enslow vss sky130_fd_pr__res_high_po w=0.35 l=90
+xchold enslow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmhb enbd enslow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnhb enbd enslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhd end enbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnhd end enbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt vco_alc_ref vbrep vbdet nodea nodeb ampa ampb ibn vdd vss

@@ -8,9 +8,10 @@ xrf iref gfix vss sky130_fd_pr__res_high_po w=0.35 l=99
 xcf1 gfix vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xcf2 gfix vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* fixed part, 87.5 units for 1.75 mA, 35% of the 5 mA nominal; two devices, since one of 1400 um has no model bin
-xmfix0 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=2 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
-xmfix1 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=2 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
+* fixed part, 80 units for 1.6 mA, 32% of the 5 mA nominal, so that in the highest band at q 8 the loop
+* keeps authority; two devices, since one of 1280 um has no model bin
+xmfix0 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=100 ad=92.8 as=94.6 pd=666.5 ps=679.9
+xmfix1 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=100 ad=92.8 as=94.6 pd=666.5 ps=679.9
 
 * steered part, 50 times its diode
 xmsteer drain gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=0.5 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
