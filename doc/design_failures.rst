@@ -162,3 +162,133 @@ but res_xhigh_po loses its temperature coefficient in ngspice (0.2% over
 point held by a ratio of like resistors with a falling temperature slope and
 a mirror whose output does not follow the supply, and it stands in
 ``signoff/pending`` with these figures.
+
+Design failures met in the repairs and the layout
+=================================================
+
+The entries below were met while the set point, the device voltages and the
+disabled state were repaired and the core and the tuning network were drawn.
+Figures are from schematic runs unless an entry names the extracted netlist.
+
+An off bank switch held at VDD
+------------------------------
+The bias resistors of every bank unit went to VDD when the bit was off, so the
+coupled swing took the switch's drain and source to 2.17 V at tt and 2.40 V at
+ff_hot with its gate at 0 V. Each bit now has its own level, switched between
+VMID (half the supply, from the varactor's bias string) when the bit is off
+and VSS when it is on, and the unit resistors go to that level.
+
+Switch gates kicked past the supply
+-----------------------------------
+With the off units at mid-supply, the enable transient coupled through each
+on switch's gate capacitance onto its gate line, which sits at VDD through a
+minimum inverter, and the gate reached 1.12 times the supply. Each unit now
+has a 13 um MIM from its gate to VSS, which took the ratio to 1.035. A
+stronger driver (16/0.15 um in place of 2/0.15 um) was tried in a schematic
+run at tt and took the kick only from 27 to 22 mV, because what remains is
+the RF ripple of the on switch's channel during start-up, so it was not
+kept. The remaining 1.5% is listed in ``signoff/pending``.
+
+Mirrors followed the supply
+---------------------------
+The IREF diode and its copies at L 0.5 um moved the 20 uA bias by 13%
+between 1.62 and 1.98 V. At L 2 um the bias and the tail's fixed part move
+by 0.82% and 1.03% at tt (``bias`` bench, rows ibn_spread and tail_spread).
+
+No model for a 1400 um lvt pfet
+-------------------------------
+The tail's fixed part as one pfet_01v8_lvt of 1400 um found no model bin in
+ngspice. It is now two 700 um devices in parallel.
+
+Buffer bias drew standby current
+--------------------------------
+The buffer's 36 uA gate divider stayed on while EN was low. Its foot is now
+cut by an nfet on EN.
+
+The tank's common mode stepped at enable
+----------------------------------------
+A first disabled state pulled TAIL to VSS while EN was low, which left the
+tank at 0 V. At enable the tank's common mode rose to 0.43 V, and through the
+varactor coupling MIMs the varactor gates rose from 1.56 V to 2.52 V at tt,
+code 0, 0.2 V of control, 2.32 V from the well, while the charge leaked away
+through the 150 kOhm feeds over a microsecond. Shorter feeds (15 kOhm) did
+not help, because the bias string's own 35 kOhm then set the time constant.
+An always-on 200 kOhm hold from a tap of the bias string held the tank at
+only 0.18 V, because the core's bias divider tied it to TAIL at 0 V. A
+trickle of 10 uA into TAIL while EN is low, through a pfet switch from a
+copy of the IREF diode, now keeps the core just on. The tank then rests at
+0.36 V against 0.43 V running, and the varactor gates peak at 2.00 V at the
+same case (schematic, old set point, outside CI).
+
+The set point's reference settled slowly from power-up
+------------------------------------------------------
+The replica's gate-filter MIMs first returned to VSS, so they drew the
+string's current while they charged and the set point settled 3 to 4.6 us
+after a supply ramp. They now return to VBDET, which took a settling from an
+ideal step from 3.2 to 0.79 us. With a 1 uA amplifier tail the reference's
+loop crossed unity at 0.2 MHz and overshot by 135% after the start-up kick,
+missing the 4 us row at the hot crossings. The amplifier now takes 2 uA from
+IBN, and the reference settles in 2.4 to 2.7 us at every corner.
+
+The reference latched at a false operating point
+------------------------------------------------
+An amplifier tail mirrored from the reference's own pfet gate latched with
+that gate at 0.14 V, because the tail grew with the mirror and outran the
+long loads. The tail now comes from IBN. A two-stage weak pull-up for the
+start-up delayed the start to about 1.1 us and rang, so a single 0.42/20 um
+pull-up and a 1/1 um kick device remain. A 0.42/40 um pfet_01v8 has no model
+bin (20 um is the longest L used).
+
+The detector was blind after enable
+-----------------------------------
+With the sinks cut while EN is low, the detector's and replica's hold nodes
+floated 0.43 V above their working level, and the detector read nothing for
+about 85 ns after enable. Keepers of about 0.3 uA, always on, now hold both
+nodes near their working level.
+
+Start-up overshot once the core started at once
+-----------------------------------------------
+With the trickle into TAIL the core starts within 6 to 10 ns of enable. The
+loop then overshot by 35 to 42% at tt and ff_hot, Q 8 (schematic, ``startup``
+bench). Three causes were found in runs that saved the loop's nodes. The
+OTA's load mirror, idle while EN was low, took 20 ns to return and let
+VSTEER rise by 46 mV in the wrong direction. The OTA acted before the swing
+it reads had built. The preset and the fixed part together already gave
+0.92 V in the highest band at Q 8. The OTA's load is now 4/4 um and its pair
+8/4 um, with about 2 uA kept on in its tail while disabled. The preset holds
+VSTEER for about 15 ns after enable through an RC delay, and the preset and
+the fixed part are lower (2.5 uA, 1.6 mA). The overshoot is then 8.4% at
+tt, Q 8, 1.5% at ff_hot, Q 8, and t90 at ss_cold, Q 6 is 83 ns (schematic
+runs outside CI; the whole ``signoff run`` gives the extracted figures).
+
+
+The core falls short of its start-up loop gain
+----------------------------------------------
+The drawn core's negative conductance at 2.44 GHz with 2.3 mA of tail is
+8.14, 9.68 and 6.31 mS at tt, ss_cold and ff_hot (extracted, ``core_gm``
+bench of ``signoff/vco_core.toml``), a loop gain of 1.0 to 1.5 against the
+155 ohm tank where the plan asked for 2.5. Start-up is still met at every
+corner, because the loop raises the steered tail at once. The row stands in
+``signoff/pending``.
+
+The extracted tank was 0.3 pF heavier
+-------------------------------------
+The drawn tuning network added about 0.24 pF to the tank (tank buses,
+switch strips) and the core 0.06 pF. With the estimated wire loads removed,
+f_high fell from 2.816 to 2.581 GHz at tt. The padding MIMs went from 16 to
+14.1 um, 0.81 pF in place of 1.04 pF.
+
+Repeated units lost their net names
+-----------------------------------
+The extracted tuning network named the nets of repeated units by position,
+so the ``freq`` bench could not probe a unit's nodes. The first unit of each
+bit is now labelled on its p and n bars in the top cell.
+
+Layout slips found by the checks
+--------------------------------
+In the core, LVS first found the pair's fingers shorted by a shared strap,
+and DRC found MIM spacing (capm) and vias rounded off their grid. In the
+tuning network, DRC found a bottom plate within 1.2 um of other met3 (capm.2b
+in KLayout, capm.11 in Magic), a met3 join 1.30 um from the other side's MIM
+against 1.34 um, and bit lines 0.3 um from a wide plate that needs 0.4 um.
+Each was moved until both DRC decks and LVS passed.

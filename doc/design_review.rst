@@ -162,3 +162,125 @@ says otherwise. Where the fix is not built yet, the finding stands in
        1.2 code steps from ``freq``'s runs. Averaging the C-V over the swing
        in the model is pending with the model.
      - ``freq`` bench, rows tuning_range_low and tuning_range_high.
+
+Review of the first circuit (F1 to F5)
+--------------------------------------
+
+A third review read the first circuit as built, with its runs at the locked
+corners and at the crossings, and found the cases below. Each is now covered
+by a row that runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Frequency read 40 ns after a start reads up to 0.6% high, because the
+       core's gate bias, the tank's common mode and the varactor coupling
+       still settle.
+     - serious
+     - ``freq`` reads 50 cycles from 251 ns after enable. While EN is low a
+       10 uA trickle keeps the core just on, so the tank's common mode sits
+       near its running level and enable no longer steps the varactor
+       coupling by the whole common mode.
+     - ``freq`` read window; ``top`` extended to 1 us, row
+       frequency_settling (at most 0.1% between 250 ns and 1 us).
+   * - F2
+     - A 3-sigma part at ff_hot leaves the amplitude window; the OTA's
+       offset was not in the sampled figure.
+     - serious
+     - Reference, detector, replica, sinks and OTA sized for +/-8% of the
+       amplitude at 3 sigma; the balance is read through the OTA.
+     - ``detector`` with 20 fixed-seed samples at each locked corner, row
+       detector_balance_mismatch; ``make montecarlo`` (100 samples a corner,
+       recorded in ``doc/montecarlo.rst``).
+   * - F3
+     - The set point follows resistor spread, temperature and supply.
+     - fatal
+     - The set point is a V_BE plus delta-V_BE reference inside
+       ``vco_alc`` through like res_high_po, always on. The IREF diode and
+       its copies are 16/2 um, so the mirrors hold within 3% over
+       1.62 to 1.98 V.
+     - detector_balance at the locked corners and the crossings;
+       reference_phase_margin, reference_settling, reference_set_point;
+       ibn_spread and tail_spread in ``bias``; crossings
+       startup_overshoot.
+   * - F4
+     - An off bank switch, held at VDD, sees its drain swing to 2.17 V at
+       tt and 2.40 V at ff_hot with its gate at 0 V.
+     - serious
+     - An off unit's bias resistors go to a per-bit level at mid-supply,
+       and each unit's switch gate carries a 13 um MIM to VSS so that the
+       tank's common mode cannot kick it past the supply.
+     - stress figures from ``freq``'s own runs at codes 0 and 15 and both
+       control ends, rows stress_swing and stress_static.
+   * - F5
+     - The core's gate bias is undefined while EN is low.
+     - minor
+     - While EN is low the trickle into TAIL holds the core, its gate bias
+       and the tank at defined levels; the detector's sinks and the
+       buffer's bias divider are cut; the reference, mirrors, preset and
+       varactor bias stay on.
+     - ``standby`` bench, row standby_current (at most 100 uA at tt);
+       ``startup`` at ss_cold.
+
+Review of the revised plan (V1 to V5)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - With the set point independent of IREF, an IREF step no longer
+       reaches the loop, so the ring measurement reads 0% whatever the
+       phase margin.
+     - serious
+     - ``alc_step`` switches a kit resistor of about 1.5 kOhm (ten times
+       the tank's parallel resistance) across the tank through a kit nfet
+       driven through 1 kOhm, and back. ``envelope.py`` refuses a first
+       excursion under 2% of the settled swing.
+     - row alc_stability; ``tests/test_envelope.py``
+       (``test_ring_fails_on_a_step_too_small``).
+   * - V2
+     - A reference gated by EN settles after the preset's hold ends, and
+       an always-on one must fit the standby budget.
+     - serious
+     - The reference stays on and starts from a supply ramp; the
+       detector's sinks and the buffer are off while EN is low.
+     - ``reference_startup`` rows at every corner; row standby_current.
+   * - V3
+     - The OTA's offset takes most of the mismatch budget and was not
+       sampled.
+     - serious
+     - Long OTA pair and load; the balance is read where the OTA's output
+       current crosses zero with VSTEER held at its working level.
+     - row detector_balance_mismatch; ``make montecarlo``.
+   * - V4
+     - A stress limit at the corner's supply fails sound circuits, and the
+       varactor folds back at ff, 1.62 V, 125 C.
+     - serious
+     - Pairs that carry the swing are held to 1.95 V and static pairs to
+       their supply. The varactor gates are biased at 0.87 VDD (1.41 to
+       1.72 V over the supply range).
+     - rows stress_swing and stress_static; ``tune_swing`` (capacitance
+       with a 0.96 V swing over 0.2 to 1.6 V in 0.1 V steps), row
+       tuning_monotonic at the locked corners and the crossings.
+   * - V5
+     - The new rows push CI past 30 minutes.
+     - serious
+     - Stress is read from ``freq``'s runs, settling from ``top``'s, the
+       tuning ranges from ``tune_swing``; whole-circuit transients use an
+       8 ps largest step. ``make signoff`` logs wall time, CPU time and the
+       longest run of each configuration.
+     - the CI log.
