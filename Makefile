@@ -48,10 +48,10 @@ montecarlo: layout
 		$(SIGNOFF) sim $(CONFIG) detector --corner $$corner --samples 100 --out $(MONTECARLO)/detector_$$corner; done
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at qcoil=6 --samples 20 --out $(MONTECARLO)/startup_tt
 	$(PYTHON) benches/montecarlo.py --out doc/montecarlo.rst \
-		--run "detector, tt" detector_balance_mismatch $(MONTECARLO)/detector_tt 100 \
-		--run "detector, ss_cold" detector_balance_mismatch $(MONTECARLO)/detector_ss_cold 100 \
-		--run "detector, ff_hot" detector_balance_mismatch $(MONTECARLO)/detector_ff_hot 100 \
-		--run "startup, tt, Q 6" amplitude_mismatch $(MONTECARLO)/startup_tt 20
+		--run "tt" detector balance_amplitude_v $(MONTECARLO)/detector_tt 100 \
+		--run "ss_cold" detector balance_amplitude_v $(MONTECARLO)/detector_ss_cold 100 \
+		--run "ff_hot" detector balance_amplitude_v $(MONTECARLO)/detector_ff_hot 100 \
+		--run "tt, Q 6" startup amp_v $(MONTECARLO)/startup_tt 20
 
 # the drawn core and tuning network; the kit's device cells come from magic, the blocks from klayout.db
 layout:

@@ -6,11 +6,14 @@ synthesiser of a Bluetooth Low Energy transceiver on SKY130 (sky130A). From
 voltage, and it holds a differential tank swing of 0.8 V peak over 1.62 to
 1.98 V and -40 to 125 C without trimming. The circuit is a complementary
 cross-coupled core fed from a PMOS tail mirrored from IREF. An amplitude loop
-(a MIM-coupled peak detector, an identical replica and a five-transistor OTA)
-steers part of the tail, and its output is preset while EN is low, so the
-tail starts at full current at enable and the loop only trims it. A CML
-buffer drives the divider's input. The coil is a planar spiral outside the
-drawn core, modelled as a pi network.
+(a MIM-coupled peak detector, an identical replica, a five-transistor OTA
+and a V_BE plus delta-V_BE set point) steers part of the tail. While EN is
+low the set point, the bias mirrors and the varactor bias stay on, a 10 uA
+trickle holds the core at its resting levels, and the loop's output is
+preset; for about 15 ns after enable the preset holds, then the loop trims
+the tail. A CML buffer drives the divider's input. The coil is a planar
+spiral outside the drawn core, modelled as a pi network. The core and the
+tuning network are drawn and extracted.
 
 ```
   VDD ──┬──────────────┬──────────────────────────┐
@@ -28,75 +31,127 @@ drawn core, modelled as a pi network.
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with junction
-areas and estimated wire loads, nothing drawn or extracted yet), taken from
-one whole `signoff run` of this revision (`make signoff`). The worst case is
-over the corners tt, ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
-(ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8, unless the row names
-one corner.
+The sign-off runs on the extracted core and tuning network: `signoff/vco.toml`
+lists both with their layouts, and every whole-circuit bench simulates the
+netlists that Magic extracts from them (capacitance only), with the tail,
+loop and buffer as schematics. The extracted column is one whole `make
+signoff` of this revision. The schematic column comes from `signoff sim
+signoff/vco.toml BENCH --schematic --samples 0` of each whole-circuit bench
+on the same revision, outside CI. The schematic no longer carries the tank's
+estimated wire loads, which the layout replaced, and the extracted tank is
+about 0.3 pF heavier (tank buses, switch strips and the core's wiring), so
+the schematic's band sits about 7% high. The padding was sized for the
+extracted tank, so the schematic misses f_low and function_typical while the
+extracted circuit meets them. The worst case is over tt, ss_cold (ss,
+1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low)
+and coil Q 6 and 8.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| f_low | at most 2.35 GHz | 2.319 GHz | ff_hot, Q 8 | met, schematic |
-| f_high | at least 2.55 GHz | 2.741 GHz | ss_cold, Q 6 | met, schematic |
-| amplitude | 0.64 to 0.96 V | 0.715 to 0.906 V | ff_hot, Q 8 | met, schematic |
-| amplitude_mismatch | 0.64 to 0.96 V | 0.739 to 0.825 V | tt, Q 6, sample 2 of 6 | met, schematic |
-| startup_time | at most 200 ns | 119.4 ns | ss_cold, Q 6 | met, schematic |
-| startup_overshoot | at most 15% | 7.1% | tt, Q 8 | met, schematic |
-| power | at most 20 mW | 8.83 mW | tt, Q 6 | met, schematic |
-| function_typical | 2.35 to 2.55 GHz | 2.418 to 2.430 GHz | tt | met, schematic |
-| function | at least 0.3 V | 0.461 V | ss_cold, Q 6 | met, schematic |
-| alc_stability | at most 15% | 11.1% | ff_hot, Q 8 | met, schematic |
-| pushing (stretch) | at most 40 MHz/V | 38.9 MHz/V | tt, Q 8 | met, schematic |
-| code_overlap | at least 20% | not measured | | pending, model not built |
-| phase_noise | at most -108 dBc/Hz | not measured | | pending, model not built |
-| model_agreement | at most 1% | not measured | | pending, model and layout not built |
-| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not measured | | pending, vco_ctrl not built |
+| f_low | at most 2.35 GHz | 2.431 GHz, ff_hot, Q 8 (missed) | 2.310 GHz, ff_hot, Q 8 | met, extracted |
+| f_high | at least 2.55 GHz | 2.982 GHz, ss_cold, Q 6 | 2.706 GHz, ss_cold, Q 6 | met, extracted |
+| amplitude | 0.64 to 0.96 V | 0.757 to 0.793 V | 0.760 to 0.797 V | met, extracted |
+| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.770 to 0.798 V | met, extracted |
+| startup_time | at most 200 ns | 83.3 ns, ss_cold, Q 6 | 86.8 ns, ss_cold, Q 6 | met, extracted |
+| startup_overshoot | at most 15% | 8.6%, ss_cold, Q 8 | 4.5%, tt, Q 8 | met, extracted |
+| power | at most 20 mW | 8.12 mW, tt, Q 6 | 8.57 mW, tt, Q 6 | met, extracted |
+| function_typical | 2.35 to 2.55 GHz | 2.565 to 2.579 GHz (missed) | 2.404 to 2.418 GHz | met, extracted |
+| function | at least 0.3 V | 0.505 V, ss_cold, Q 8 | 0.509 V, ss_cold, Q 8 | met, extracted |
+| alc_stability | at most 15% | 0% | 0% | met, extracted |
+| pushing (stretch) | at most 40 MHz/V | 29.6 MHz/V | 24.5 MHz/V | met, extracted |
+| code_overlap, phase_noise, model_agreement | | not measured | not measured | pending, model not built |
+| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not measured | not measured | pending, vco_ctrl not built |
 
-The project's own rows:
+The loss step of `alc_stability` (about 1.5 kOhm switched across the tank)
+moves the swing by about 7% and the loop returns it without a second
+excursion at any corner, so the ring figure is 0%.
 
-| Row | Limit | Worst | Where | Status |
+The project's own rows, from the same runs. Rows whose benches hold no
+drawn block (detector, reference, bias) have one figure.
+
+| Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| coil_q | Q within 2% of qcoil | 0.00003% | tt | met, coil model |
-| varactor_range | at least 1.6 LSB | 1.99 LSB | ss_cold | met, schematic |
-| tune_q | at least 30 | 87.9 | ff_hot | met, schematic |
-| tuning_range_low (code 15) | at least 1.2 code steps | 1.27 | ss_cold, Q 6 | met, schematic |
-| tuning_range_high (code 0) | at least 1.2 code steps | 1.38 | ss_cold, Q 6 | met, schematic |
-| tail_headroom | at least 0.05 V | 0.206 V | ss_cold | met, schematic |
-| enable_current | 1.5 to 3.5 mA | 1.76 to 2.75 mA | ss_cold | met, schematic |
-| detector_balance | 0.72 to 0.88 V | 0.902 V | ff_hot | missed, schematic, pending |
-| detector_deficit | within 30 mV | -27.0 mV | ff_hot | met, schematic |
-| detector_sinks | at least 0.1 V | 0.124 V | ss_cold | met, schematic |
+| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.018%, ff_hot, Q 6 | 0.021%, ss_cold, Q 6 | met |
+| stress_swing | at most 1.95 V | 1.890 V, ff_hot, Q 8 | 1.889 V, ff_hot, Q 8 | met |
+| stress_static | at most 1.0 of the supply | 1.019, ss_cold, Q 6 | 1.019, ss_cold, Q 6 | missed, pending |
+| standby_current (tt) | at most 100 uA | 89.4 uA | 89.4 uA | met |
+| tuning_monotonic | at least 0 fF | | 1.39 fF, tt | met |
+| tuning_range_low, tuning_range_high | at least 1.2 code steps | | 1.98 and 1.97, ss_cold | met |
+| varactor_range | at least 1.6 LSB | | 2.12 LSB, ss_cold | met |
+| tune_q | at least 30 | | 80.7, ff_hot | met |
+| detector_balance | 0.72 to 0.88 V | 0.801 to 0.818 V | | met |
+| detector_balance_mismatch (20 samples a corner) | mean +/- 3 sigma in 0.68 to 0.92 V | 0.769 to 0.842 V, ff_hot | | met |
+| detector_deficit | within 30 mV | -28.3 mV, ss_cold | | met |
+| detector_sinks | at least 0.1 V | 0.293 V, ss_cold | | met |
+| reference_phase_margin | at least 45 deg | 74.9 deg, ss_cold | | met |
+| reference_settling (1 us supply ramp) | at most 4 us | 2.55 us, ss_cold | | met |
+| reference_set_point | 0.25 to 0.35 V | 0.274 to 0.295 V | | met |
+| alc_standby_current | at most 40 uA | 28.6 uA, ff_hot | | met |
+| tail_headroom | at least 0.05 V | 0.176 V, ss_cold | | met |
+| enable_current | 1.5 to 3.5 mA | 1.75 to 2.12 mA | | met |
+| ibn_spread, tail_spread (1.62 to 1.98 V) | at most 3% | 0.97% and 1.44%, ss_cold | | met |
+| coil_q | within 2% of qcoil | 0.00003% | | met, coil model |
 
-The detector balances above its window at ff_hot because the set point is
-a mirrored IREF in one res_high_po, which follows the resistor's spread and
-temperature and, through the mirrors, the supply. The settled amplitude at
-that corner is still inside its row (0.906 V).
+`stress_static` misses by 1.9%: an on bank switch's gate (at VDD) and
+channel (at VSS) carry about 25 mV of the start-up ripple beyond their static
+levels; the settled figure is 1.00. `make montecarlo` runs 100 detector
+samples at each locked corner and 20 start-ups at tt, Q 6, and records them
+in `doc/montecarlo.rst`.
 
-A second configuration, `signoff/crossings.toml`, runs the `detector` and
-`startup` benches at four corners outside the locked set, where resistor
-spread, temperature and process cross. Its figures come from a
-`signoff run` of that configuration on this revision, on the schematic.
+A second configuration, `signoff/crossings.toml`, runs the detector,
+reference, tuning-network, bias, core and start-up benches on the schematic
+at four corners outside the locked set, where resistor spread, temperature
+and process cross (tt, 1.8 V, 125 C, passives high; tt, 1.8 V, -40 C,
+passives low; ss, 1.62 V, -40 C, passives low; ff, 1.62 V, 125 C, passives
+high). In the same `make signoff` every row there is met except the core's
+transconductance:
 
-| Corner | Process, supply, temperature, passives | Amplitude | t90 | Overshoot | Detector balance |
-|---|---|---|---|---|---|
-| tt_res_high_hot | tt, 1.8 V, 125 C, high | 0.865 to 0.920 V | 92.7 ns | 0.3% | 0.960 V (missed) |
-| tt_res_low_cold | tt, 1.8 V, -40 C, low | 0.701 to 0.727 V | 51.6 ns | 18.5% (missed) | 0.672 V (missed) |
-| ss_res_low_cold | ss, 1.62 V, -40 C, low | 0.646 to 0.676 V | 98.3 ns | 6.8% | below 0.64 V (missed) |
-| ff_res_high_hot | ff, 1.62 V, 125 C, high | 0.790 to 0.890 V | 96.9 ns | 0.4% | 0.923 V (missed) |
+| Row | Limit | Worst at the crossings |
+|---|---|---|
+| amplitude | 0.64 to 0.96 V | 0.729 to 0.781 V |
+| startup_time | at most 200 ns | 111.3 ns |
+| startup_overshoot | at most 15% | 14.0% |
+| detector_balance | 0.72 to 0.88 V | 0.805 to 0.809 V |
+| tuning_monotonic | at least 0 fF | 0.91 fF |
+| tune_q | at least 30 | 53.5 |
+| core_gm | at least 16.1 mS | 6.63 mS (missed, pending) |
 
-The amplitude stays inside 0.64 to 0.96 V at the crossings only because the
-tail's fixed part and its largest current bracket it, and the start-up
-overshoot misses at tt_res_low_cold, Q 8. `doc/design_failures.rst` gives the
-causes. Every open item, with its reason and best figure, is listed in
-`signoff/pending`, which `make test` prints.
+The core's negative conductance at 2.3 mA of tail is 6.3 to 9.7 mS, a
+start-up loop gain of 1.0 to 1.5 against the 155 ohm tank where the plan
+asked for 2.5. Start-up is still met everywhere, because the loop raises
+the steered tail about 15 ns after enable. Every open item, with its reason
+and best figure, is listed in `signoff/pending`, which `make test` prints.
 
 ![Envelope of the tank swing from enable](doc/plots/startup.png)
 
-The start-up plot comes from the `startup` runs of a whole `signoff run`
-of the schematic and is made by `doc/plots/plot_startup.py` (not run in CI).
-At ss_cold, code 15 and Q 6 the swing becomes visible only after about
-50 ns, because the small-signal loop gain there is low; t90 is still met.
+The start-up plot comes from the `startup` runs of the `make signoff` above
+(extracted core and tuning network) and is made by `doc/plots/plot_startup.py`
+(not run in CI; it needs matplotlib). At ss_cold, code 15 and Q 6 the core
+starts on its fixed tail, and the loop raises the steered part once its
+hold ends.
+
+## Layout
+
+The core and the tuning network are drawn by `layout/vco_core.py` and
+`layout/vco_tune.py` (klayout.db), with the kit's devices generated by Magic
+(`layout/*_devices.tcl`). `make layout` writes the GDS under `build/gds/`.
+
+| Cell | Size | Wiring capacitance | DRC (Magic, KLayout) | LVS (netgen) |
+|---|---|---|---|---|
+| vco_core | 58.56 x 53.23 um | 294 fF | clean | match |
+| vco_tune | 69.30 x 358.18 um | 1935 fF | clean | match |
+
+The core's pairs are interdigitated about the tank's axis with dummies, the
+nfet pair in a p-tap ring and the pfet pair in its own n-well on TAIL, and
+TANKP and TANKN run mirrored on met4 and met5 to the coil's ports on one
+edge. In the tuning network each bank unit (MIM, switch, MIM, bias
+resistors and gate decap) is one cell placed 15 times in a column mirrored
+about the tank's axis, with the MSB units on every other slot, and each
+varactor device has its own well tap. `tests/faults/core_missing_via.patch`
+leaves out a via row of the core's gate straps, and `signoff/vco_core.toml`
+shows LVS catching it.
+
+![Core layout](doc/plots/vco_core_layout.png) ![Tuning network layout](doc/plots/vco_tune_layout.png)
 
 ## Commands
 
@@ -106,14 +161,16 @@ At ss_cold, code 15 and Q 6 the swing becomes visible only after about
 | `make test` | the unit tests of the measurements, then the whole `signoff run` of each configuration with its timing |
 | `make BENCH` | one bench at tt, for example `make startup` |
 | `make coil-netlist` | types `spice/coil.spice` out from `model/coil_netlist.py` |
+| `make layout` | draws the core and the tuning network into `build/gds/` |
+| `make montecarlo` | 100 detector samples at each locked corner and 20 start-ups at tt, Q 6, written to `doc/montecarlo.rst` |
 
 `make test` is the test command, and `.ci/run` calls it. The project needs
 the `signoff` command, which runs the benches at each corner and holds each
 figure to its row. Only SIGNOFF PASS, its last line, is signed off. While
 anything stands in `signoff/pending` the last line is SIGNOFF OPEN.
 
-The other tools are ngspice (45), make, patch, and python3 with numpy,
-scipy and pytest. The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+The other tools are ngspice (45), Magic, netgen, make, patch, and python3
+with numpy, scipy, pytest and the klayout module. The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Pins of vco_top
 
@@ -142,28 +199,33 @@ substrate branches are not scaled.
 
 ## Run lengths
 
-One whole-circuit run at tt set the bench lengths. The oscillation period is
-about 0.41 ns, and every transient uses a largest step of 4 ps, about 100
-points a cycle.
+The oscillation period is about 0.41 ns. Whole-circuit transients use a
+largest step of 8 ps, about 50 points a cycle; against 4 ps this reads the
+frequency about 0.1% low (one run of `freq`'s code 0 case at tt, extracted),
+the same for every case, which the frequency rows' margins take.
 
 | Bench | Length |
 |---|---|
-| startup | 300 ns from enable (about 730 cycles), final value over the last 20% |
-| top, power | 200 ns; top reads 50 cycles after 175 ns |
-| freq | 66 ns a case, 50 cycles counted after 40 ns, six cases |
+| startup | 250 ns from enable, two cases, final value over the last 20% |
+| top | 1 us from enable; 50 cycles read from 251 ns and from 975 ns |
+| power | 200 ns |
+| freq | 282 ns a case, 50 cycles read from 251 ns, four cases (codes 15 and 0, both control ends) |
 | push | 156 ns a case, 50 cycles after 130 ns |
-| alc_step | 800 ns with the reference stepped by -20% and back |
-| detector | 120 ns a swing, read over the last 20 ns |
+| alc_step | 650 ns, the loss switched in at 250 ns and out at 450 ns |
+| tune_swing | 15 cycles of a 0.96 V sine on 19 copies of the tuning network, the last 12 read |
+| detector | an operating point and two driven swings of 210 cycles |
 
-In one `make signoff` run of this circuit, the whole `signoff run` of
-`signoff/vco.toml` took 482 s of wall time on 8 cores, and its longest single
-run was 152 s (`alc_step`, ff_hot, Q 6). That of `signoff/crossings.toml`
-took about 150 s. `make test` prints these figures for each configuration.
-`signoff/blocks.toml` holds the leaf blocks and the two benches that both
-configurations run.
+In the `make signoff` of this revision on 8 cores, the four configurations
+took 1200 s of wall time and 146 CPU-minutes in all. `signoff/vco.toml` took
+1080 s and 135 CPU-minutes, with its longest single run 320 s (`top`, tt,
+Q 8); `signoff/crossings.toml` took 104 s; the core's and the tuning
+network's own configurations took 6 and 8 s. `make test` prints these
+figures for each configuration. `signoff/blocks.toml` holds the undrawn
+blocks and the benches that the whole circuit and the crossings share.
 
 ## Documents
 
 - `doc/design_review.rst`: the design review's findings and the run that covers each.
 - `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
+- `doc/montecarlo.rst`: the figures of the last `make montecarlo`.
 - `signoff/pending`: every row, cell and fault not met or not built yet.
