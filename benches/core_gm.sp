@@ -9,7 +9,7 @@ rsupply supply vdd 0.2
 itail vdd feed 2.3m
 rfeed vdd feed 100k
 rswitch 0 switchgate 1k
-xswitch switched switchgate feed feed sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xswitch switched switchgate feed feed sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
 vsense switched tail 0
 
 xdut tail tankp tankn 0 vco_core
