@@ -292,3 +292,20 @@ tuning network, DRC found a bottom plate within 1.2 um of other met3 (capm.2b
 in KLayout, capm.11 in Magic), a met3 join 1.30 um from the other side's MIM
 against 1.34 um, and bit lines 0.3 um from a wide plate that needs 0.4 um.
 Each was moved until both DRC decks and LVS passed.
+
+The tail's enable switch leaked at ff_hot
+-----------------------------------------
+With EN low the supply current was 89 uA at tt but 304 uA at ff_hot
+(schematic ``standby`` runs outside CI), because the 600 um pfet_01v8_lvt
+enable switch at L 0.35 leaks about 0.25 mA at 125 C. At L 0.5 the standby
+is 128 uA at ff_hot, and the tail's headroom at ss_cold falls only from
+0.176 to 0.170 V.
+
+Overshoot at ff and -40 C with low passives
+-------------------------------------------
+A start-up run at ff, 1.98 V, -40 C with low passives and Q 8 overshot by
+16.2%, because the fixed tail alone gave 0.90 V in the highest band and the
+loop could only pull it back. A hold of 25 ns in place of 15 ns gave 16.1%.
+The fixed tail is now 1.45 mA in place of 1.6 mA, which gave 12.8% there
+and 84 ns of t90 at ss_cold, Q 6 (schematic runs outside CI). Both this
+corner and fs with low passives at -40 C are now crossings.

@@ -284,3 +284,82 @@ Review of the revised plan (V1 to V5)
        8 ps largest step. ``make signoff`` logs wall time, CPU time and the
        longest run of each configuration.
      - the CI log.
+
+Review of the built repairs (W1 to W8)
+--------------------------------------
+
+A further reviewer, given only the specification and a summary of the
+repairs as built (the trickle into TAIL, the loop's hold after enable, the
+smaller preset and fixed tail, the bank's bias levels and padding, and the
+changed benches), worked cases by hand and with small decks of its own. Its
+findings and what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The loop's hold is an RC (9 to 22 ns over corners) with no relation
+       to the time the swing takes to build, so the start-up overshoot at
+       Q 8 was not shown at its worst corner.
+     - serious
+     - Confirmed: ff, 1.98 V, -40 C, passives low, Q 8 overshot by 16.2%
+       (schematic). A 25 ns hold gave 16.1%, because the fixed tail alone
+       gave 0.90 V there. The fixed tail is now 1.45 mA, which gave 12.8%.
+       A release on the detector's level is not built.
+     - crossings ff_res_low_cold and fs_res_low_cold, added, with
+       startup_overshoot.
+   * - W2
+     - The ring figure reads 0% at every corner, which a loop at 60 degrees
+       would not give.
+     - serious
+     - The measurement reads known ratios of 10% and 30% to within 2
+       points and refuses a first excursion under 2%; 0% means that no
+       second excursion passed 5% of the first, so the loop is overdamped
+       after the loss step. A fit to a second-order model is not built.
+     - alc_stability; ``tests/test_envelope.py``.
+   * - W3
+     - The OTA's 2 uA kept on while disabled flows into the preset and
+       raises the tail at enable.
+     - minor
+     - Not changed. The enable current is measured on the circuit as built
+       (1.64 to 1.94 mA over the locked corners).
+     - enable_current in ``bias``; ``startup``.
+   * - W4
+     - The 8/4 pfet pair's input ceiling at ss, -40 C, 1.62 V is about
+       0.42 V.
+     - minor
+     - The detector and replica rest near 0.3 V (sinks at 0.29 V at
+       ss_cold), and the balance is read through the OTA.
+     - detector_balance and detector_sinks at ss_cold and the ss crossing.
+   * - W5
+     - At ss_cold the 1 mV seed may decay during the hold.
+     - minor
+     - The extracted core gives 9.7 mS at ss_cold, above the tank's 6.5 mS,
+       so the seed grows; t90 is met. The core's gm shortfall is listed.
+     - startup_time at ss_cold; core_gm in ``signoff/pending``.
+   * - W6
+     - The 8 ps step and the varactor feed's residue read the frequency low.
+     - minor
+     - The step reads 0.1% low and the settling row holds 250 ns against
+       1 us to 0.02%; f_low keeps 1.7% of margin at ff_hot, Q 8.
+     - f_low, frequency_settling.
+   * - W7
+     - The padding's cut does not match the added tank capacitance.
+     - minor
+     - The cut was chosen to centre code 8 at 0.9 V near 2.40 GHz on the
+       extracted circuit, not to restore the schematic's band.
+     - function_typical, f_low and f_high on the extracted netlists.
+   * - W8
+     - Standby is shown at tt only, and off lvt devices leak at ff_hot.
+     - serious
+     - Confirmed: 304 uA at ff_hot, most of it through the tail's 600 um
+       lvt enable switch at L 0.35. At L 0.5 the standby is 128 uA at
+       ff_hot and 89 uA at tt (schematic ``standby`` runs outside CI). The
+       row stays at tt, where the plan sets its budget.
+     - standby_current at tt.

@@ -47,7 +47,7 @@ code 0 at 1.6 V), so each sample holds two values.
      - startup.amp_v
      - 20 of 20
      - none
-     - 0.7763
-     - 0.00801
-     - 0.7623 to 0.7957
-     - 0.7522 to 0.8003
+     - 0.7767
+     - 0.00805
+     - 0.7625 to 0.7962
+     - 0.7526 to 0.8009

@@ -50,15 +50,15 @@ and coil Q 6 and 8.
 |---|---|---|---|---|
 | f_low | at most 2.35 GHz | 2.431 GHz, ff_hot, Q 8 (missed) | 2.310 GHz, ff_hot, Q 8 | met, extracted |
 | f_high | at least 2.55 GHz | 2.982 GHz, ss_cold, Q 6 | 2.706 GHz, ss_cold, Q 6 | met, extracted |
-| amplitude | 0.64 to 0.96 V | 0.757 to 0.793 V | 0.760 to 0.797 V | met, extracted |
+| amplitude | 0.64 to 0.96 V | 0.757 to 0.791 V | 0.760 to 0.796 V | met, extracted |
 | amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.770 to 0.798 V | met, extracted |
-| startup_time | at most 200 ns | 83.3 ns, ss_cold, Q 6 | 86.8 ns, ss_cold, Q 6 | met, extracted |
-| startup_overshoot | at most 15% | 8.6%, ss_cold, Q 8 | 4.5%, tt, Q 8 | met, extracted |
-| power | at most 20 mW | 8.12 mW, tt, Q 6 | 8.57 mW, tt, Q 6 | met, extracted |
+| startup_time | at most 200 ns | 84.1 ns, ss_cold, Q 6 | 87.0 ns, ss_cold, Q 6 | met, extracted |
+| startup_overshoot | at most 15% | 4.6%, ss_cold, Q 8 | 0.32%, ss_cold, Q 6 | met, extracted |
+| power | at most 20 mW | 8.14 mW, tt, Q 6 | 8.59 mW, tt, Q 6 | met, extracted |
 | function_typical | 2.35 to 2.55 GHz | 2.565 to 2.579 GHz (missed) | 2.404 to 2.418 GHz | met, extracted |
-| function | at least 0.3 V | 0.505 V, ss_cold, Q 8 | 0.509 V, ss_cold, Q 8 | met, extracted |
+| function | at least 0.3 V | 0.505 V, ss_cold, Q 8 | 0.508 V, ss_cold, Q 8 | met, extracted |
 | alc_stability | at most 15% | 0% | 0% | met, extracted |
-| pushing (stretch) | at most 40 MHz/V | 29.6 MHz/V | 24.5 MHz/V | met, extracted |
+| pushing (stretch) | at most 40 MHz/V | 29.6 MHz/V | 25.1 MHz/V | met, extracted |
 | code_overlap, phase_noise, model_agreement | | not measured | not measured | pending, model not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not measured | not measured | pending, vco_ctrl not built |
 
@@ -71,10 +71,10 @@ drawn block (detector, reference, bias) have one figure.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.018%, ff_hot, Q 6 | 0.021%, ss_cold, Q 6 | met |
-| stress_swing | at most 1.95 V | 1.890 V, ff_hot, Q 8 | 1.889 V, ff_hot, Q 8 | met |
-| stress_static | at most 1.0 of the supply | 1.019, ss_cold, Q 6 | 1.019, ss_cold, Q 6 | missed, pending |
-| standby_current (tt) | at most 100 uA | 89.4 uA | 89.4 uA | met |
+| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.041%, ff_hot, Q 6 | 0.029%, ff_hot, Q 6 | met |
+| stress_swing | at most 1.95 V | 1.932 V, ff_hot, Q 8 | 1.918 V, ff_hot, Q 8 | met |
+| stress_static | at most 1.0 of the supply | 1.020, ss_cold, Q 6 | 1.020, ss_cold, Q 6 | missed, pending |
+| standby_current (tt) | at most 100 uA | 88.9 uA | 88.9 uA | met |
 | tuning_monotonic | at least 0 fF | | 1.39 fF, tt | met |
 | tuning_range_low, tuning_range_high | at least 1.2 code steps | | 1.98 and 1.97, ss_cold | met |
 | varactor_range | at least 1.6 LSB | | 2.12 LSB, ss_cold | met |
@@ -87,12 +87,14 @@ drawn block (detector, reference, bias) have one figure.
 | reference_settling (1 us supply ramp) | at most 4 us | 2.55 us, ss_cold | | met |
 | reference_set_point | 0.25 to 0.35 V | 0.274 to 0.295 V | | met |
 | alc_standby_current | at most 40 uA | 28.6 uA, ff_hot | | met |
-| tail_headroom | at least 0.05 V | 0.176 V, ss_cold | | met |
-| enable_current | 1.5 to 3.5 mA | 1.75 to 2.12 mA | | met |
-| ibn_spread, tail_spread (1.62 to 1.98 V) | at most 3% | 0.97% and 1.44%, ss_cold | | met |
+| tail_headroom | at least 0.05 V | 0.177 V, ss_cold | | met |
+| enable_current | 1.5 to 3.5 mA | 1.64 to 1.94 mA | | met |
+| ibn_spread, tail_spread (1.62 to 1.98 V) | at most 3% | 0.97% and 1.47%, ss_cold | | met |
 | coil_q | within 2% of qcoil | 0.00003% | | met, coil model |
 
-`stress_static` misses by 1.9%: an on bank switch's gate (at VDD) and
+With EN low the supply current is 128 uA at ff_hot (schematic `standby`
+run outside CI, after the tail's enable switch went to L 0.5); the row holds
+at tt, where the plan sets its budget. `stress_static` misses by 2.0%: an on bank switch's gate (at VDD) and
 channel (at VSS) carry about 25 mV of the start-up ripple beyond their static
 levels; the settled figure is 1.00. `make montecarlo` runs 100 detector
 samples at each locked corner and 20 start-ups at tt, Q 6, and records them
@@ -100,21 +102,23 @@ in `doc/montecarlo.rst`.
 
 A second configuration, `signoff/crossings.toml`, runs the detector,
 reference, tuning-network, bias, core and start-up benches on the schematic
-at four corners outside the locked set, where resistor spread, temperature
-and process cross (tt, 1.8 V, 125 C, passives high; tt, 1.8 V, -40 C,
+at six corners outside the locked set, where resistor spread, temperature
+and process cross: tt, 1.8 V, 125 C, passives high; tt, 1.8 V, -40 C,
 passives low; ss, 1.62 V, -40 C, passives low; ff, 1.62 V, 125 C, passives
-high). In the same `make signoff` every row there is met except the core's
-transconductance:
+high; ff, 1.98 V, -40 C, passives low; fs, 1.8 V, -40 C, passives low. In
+the same `make signoff` every row there is met except two:
 
 | Row | Limit | Worst at the crossings |
 |---|---|---|
-| amplitude | 0.64 to 0.96 V | 0.729 to 0.781 V |
-| startup_time | at most 200 ns | 111.3 ns |
-| startup_overshoot | at most 15% | 14.0% |
+| amplitude | 0.64 to 0.96 V | 0.725 to 0.809 V |
+| startup_time | at most 200 ns | 111.7 ns, ff_res_high_hot, Q 6 |
+| startup_overshoot | at most 15% | 12.8%, ff_res_low_cold, Q 8 |
 | detector_balance | 0.72 to 0.88 V | 0.805 to 0.809 V |
-| tuning_monotonic | at least 0 fF | 0.91 fF |
-| tune_q | at least 30 | 53.5 |
-| core_gm | at least 16.1 mS | 6.63 mS (missed, pending) |
+| tuning_monotonic | at least 0 fF | 0.76 fF, ff_res_low_cold |
+| tuning_range_low, tuning_range_high | at least 1.2 code steps | 1.61, ff_res_low_cold |
+| tune_q | at least 30 | 53.5, ff_res_high_hot |
+| varactor_range | at least 1.6 LSB | 1.56, ff_res_low_cold (missed, pending) |
+| core_gm | at least 16.1 mS | 6.62 mS, ff_res_high_hot (missed, pending) |
 
 The core's negative conductance at 2.3 mA of tail is 6.3 to 9.7 mS, a
 start-up loop gain of 1.0 to 1.5 against the 155 ohm tank where the plan
@@ -216,9 +220,9 @@ the same for every case, which the frequency rows' margins take.
 | detector | an operating point and two driven swings of 210 cycles |
 
 In the `make signoff` of this revision on 8 cores, the four configurations
-took 1200 s of wall time and 146 CPU-minutes in all. `signoff/vco.toml` took
-1080 s and 135 CPU-minutes, with its longest single run 320 s (`top`, tt,
-Q 8); `signoff/crossings.toml` took 104 s; the core's and the tuning
+took 1186 s of wall time and 143 CPU-minutes in all. `signoff/vco.toml` took
+1038 s and 130 CPU-minutes, with its longest single run 296 s (`top`, tt,
+Q 6); `signoff/crossings.toml` took 134 s; the core's and the tuning
 network's own configurations took 6 and 8 s. `make test` prints these
 figures for each configuration. `signoff/blocks.toml` holds the undrawn
 blocks and the benches that the whole circuit and the crossings share.
