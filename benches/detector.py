@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
+
+from records import read_lines
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -12,14 +13,8 @@ COLUMNS = ["peak", "gap", "sink_detector", "sink_replica", "gate_replica", "gate
 
 
 def read_cases(path):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(path) and os.path.exists(os.path.join(folder, path)):
-        path = os.path.join(folder, path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read the file ({error.strerror})") from None
+    path, lines = read_lines(path)
+    lines = [line.split() for line in lines]
     if not lines or lines[0] != COLUMNS:
         raise ValueError(f"{path}: the header must be '{' '.join(COLUMNS)}'")
     try:

@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
+
+from records import read_lines
 
 MINIMUM_POINTS = 16
 
 
 def read_wrdata(path, column=None):
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read the file ({error.strerror})") from None
-    if not lines:
-        raise ValueError(f"{path}: empty file")
+    path, lines = read_lines(path)
 
     # header from set wr_vecnames and set wr_singlescale
     names = lines[0].split()
@@ -164,16 +159,6 @@ def worst(values, larger_is_worse=True):
     return float(values.max() if larger_is_worse else values.min())
 
 
-def locate(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or os.path.isabs(name):
-        return name
-    candidate = os.path.join(folder, name)
-    if os.path.exists(candidate) or not os.path.exists(name):
-        return candidate
-    return name
-
-
 def startup_figures(times, amplitudes, arguments):
     final = settled_amplitude(times, amplitudes)
     return {
@@ -212,7 +197,7 @@ def main(argv=None):
 
     try:
         arguments = parser.parse_args(argv)
-        time, value = read_wrdata(locate(arguments.file), arguments.column)
+        time, value = read_wrdata(arguments.file, arguments.column)
         times, amplitudes = cycle_envelope(time, value)
         figures = (startup_figures if arguments.command == "startup" else step_figures)(times, amplitudes, arguments)
     except ValueError as error:

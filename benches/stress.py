@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
+
+from records import read_lines
 
 COLUMNS = ["case", "code", "control", "first", "second", "peak_max", "peak_min", "settled_max", "settled_min"]
 
@@ -10,14 +11,8 @@ STATIC_RIPPLE = 0.1
 
 
 def read_pairs(path):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(path) and os.path.exists(os.path.join(folder, path)):
-        path = os.path.join(folder, path)
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read the file ({error.strerror})") from None
+    path, lines = read_lines(path)
+    lines = [line.split() for line in lines]
     if not lines or lines[0] != COLUMNS:
         raise ValueError(f"{path}: the header must be '{' '.join(COLUMNS)}'")
     pairs = []

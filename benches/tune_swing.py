@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
+
+from records import read_lines
 
 FREQUENCY = 2.44e9
 MINIMUM_CYCLES = 10
@@ -13,16 +14,7 @@ RANGE_POINTS = ["c15low", "c15high", "c14low", "c1high"]
 
 
 def read_points(path):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(path) and os.path.exists(os.path.join(folder, path)):
-        path = os.path.join(folder, path)
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read the file ({error.strerror})") from None
-    if not lines:
-        raise ValueError(f"{path}: empty file")
+    path, lines = read_lines(path)
 
     # header: time, then a vdNAME ipNAME pair for each point; the sweep's points are named 0, 1, 2, ...
     names = lines[0].split()

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "envelope.py"
+sys.path.insert(0, str(SCRIPT.parent))
 specification = importlib.util.spec_from_file_location("envelope", SCRIPT)
 envelope = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(envelope)

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "stress.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("stress", SCRIPT)
 stress = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(stress)

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "tune_swing.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("tune_swing", SCRIPT)
 tune_swing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tune_swing)
