@@ -58,7 +58,6 @@ layout:
 	mkdir -p build/core_devices build/gds
 	cd build/core_devices && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco_core_devices.tcl > magic.log 2>&1
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
-	mkdir -p build/tune_devices
 	$(PYTHON) layout/vco_tune.py build/gds/vco_tune.gds
 
 test: unit signoff

@@ -182,18 +182,23 @@ Switch gates kicked past the supply
 -----------------------------------
 With the off units at mid-supply, the enable transient coupled through each
 on switch's gate capacitance onto its gate line, which sits at VDD through a
-minimum inverter, and the gate reached 1.12 times the supply. Each unit now
-has a 13 um MIM from its gate to VSS, which took the ratio to 1.035. A
+minimum inverter, and the gate reached 1.12 times the supply (schematic
+``freq`` runs at tt, outside CI, with TAIL then pulled to VSS while disabled).
+Each unit now has a 13 um MIM from its gate to VSS, which took the ratio to
+1.035 in the same runs. A
 stronger driver (16/0.15 um in place of 2/0.15 um) was tried in a schematic
 run at tt and took the kick only from 27 to 22 mV, because what remains is
 the RF ripple of the on switch's channel during start-up, so it was not
-kept. The remaining 1.5% is listed in ``signoff/pending``.
+kept. The remaining 1.3 to 2.0% (extracted, ``make signoff``) is listed in
+``signoff/pending``.
 
 Mirrors followed the supply
 ---------------------------
 The IREF diode and its copies at L 0.5 um moved the 20 uA bias by 13%
 between 1.62 and 1.98 V. At L 2 um the bias and the tail's fixed part move
-by 0.82% and 1.03% at tt (``bias`` bench, rows ibn_spread and tail_spread).
+by 0.82% and 1.01% at tt and by at most 0.97% and 1.47% at ss_cold
+(schematic, ``bias`` bench of the final ``make signoff``, rows ibn_spread and
+tail_spread).
 
 No model for a 1400 um lvt pfet
 -------------------------------
@@ -275,8 +280,9 @@ The extracted tank was 0.3 pF heavier
 -------------------------------------
 The drawn tuning network added about 0.24 pF to the tank (tank buses,
 switch strips) and the core 0.06 pF. With the estimated wire loads removed,
-f_high fell from 2.816 to 2.581 GHz at tt. The padding MIMs went from 16 to
-14.1 um, 0.81 pF in place of 1.04 pF.
+f_high fell from 2.816 to 2.581 GHz at tt (``freq`` runs outside CI, the
+first schematic, the second with the core and tuning network extracted). The
+padding MIMs went from 16 to 14.1 um, 0.81 pF in place of 1.04 pF.
 
 Repeated units lost their net names
 -----------------------------------

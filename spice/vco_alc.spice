@@ -44,7 +44,7 @@ xkeeprep rep ibn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1
 * ota tail, 20 uA, cut in its drain while en is low
 xmota otasw pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmotasw otatail enbd otasw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 1 uA kept on while disabled, so the load mirror is biased when the tail returns and vsteer takes no kick
+* about 2 uA kept on while disabled, so the load mirror is biased when the tail returns and vsteer takes no kick
 xmotakeep otatail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * long pmos pair and load, 8/4 and 4/4, for the offset; the load stays small so that it settles fast at enable
@@ -67,7 +67,6 @@ xmpre0 vpreset pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29
 xnpre0 vpreset vpreset vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xnpre vsteer enbd vpreset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpre vsteer end vpreset vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 
 * hold: the preset keeps vsteer for about 15 ns after enable, so the ota acts only once the swing it reads has built
 xrhold en enslow vss sky130_fd_pr__res_high_po w=0.35 l=90

@@ -1,6 +1,6 @@
 .subckt vco_tail vdd vss iref en vsteer tail ibn
 * reference diode, one unit at 20 uA
-* l 2 in the diode and its mirrors holds each copy within 1% between 1.62 and 1.98 V
+* l 2 in the diode and its mirrors holds each copy within 1.5% between 1.62 and 1.98 V
 xmdio iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bias filter, corner near 110 kHz; the caps sit on vdd so supply ripple is common to gate and source
