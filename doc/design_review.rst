@@ -59,13 +59,14 @@ says otherwise. Where the fix is not built yet, the finding stands in
      - With the varactor gates on the tank, raising VCTRL at ff_hot folds
        the tuning back.
      - serious
-     - Varactor gates MIM-coupled and biased at 0.85 VDD, so that their
-       swing stays off accumulation at 1.6 V of control; the varactor is
-       sized on the accumulation to depletion branch alone.
-     - ``tune`` bench (row varactor_range) and ``freq`` (rows
-       tuning_range_low, tuning_range_high). The 0.1 V sweep that shows
-       monotonic tuning was run outside CI for the tuning network alone at
-       the three corners, and is pending as a model check.
+     - Varactor gates MIM-coupled and biased at 0.87 VDD (first 0.85 VDD),
+       so that their swing stays off accumulation at 1.6 V of control; the
+       varactor is sized on the accumulation to depletion branch alone.
+     - ``tune`` bench (row varactor_range) and ``tune_swing`` (rows
+       tuning_monotonic, tuning_range_low, tuning_range_high: the tuning
+       network's capacitance with a 0.96 V swing over 0.2 to 1.6 V in 0.1 V
+       steps) at the locked corners and the crossings. The transistor sweep
+       target is pending.
    * - R6
      - A start-up gain of 2.5 from the fixed tail alone bloats the core.
      - serious
@@ -101,15 +102,16 @@ says otherwise. Where the fix is not built yet, the finding stands in
      - The set point follows resistor spread and temperature: 0.75 V at res
        low and -40 C, 1.18 V at res high and 125 C, before scaling.
      - serious
-     - Still open: V_SET must become a ratio of like resistors with a
-       falling temperature slope.
-     - Pending, with P2.
+     - Fixed with F3: V_SET comes from a V_BE plus delta-V_BE reference
+       through like res_high_po, with a falling slope.
+     - detector_balance at the locked corners and the crossings.
    * - D4
      - At ss_cold the nfet gates start from the EN-low level, the tail starts
        near 1.2 mA, and t90 reaches 183 ns.
      - serious
-     - Still open: hold the core's gate bias while EN is low.
-     - ``startup`` at ss_cold; pending.
+     - Fixed with F5: the trickle into TAIL holds the core's gate bias near
+       its running level while EN is low.
+     - ``startup`` at ss_cold (t90 87 ns, extracted, ``make signoff``).
    * - D5
      - OTA and string headroom are thin at ss_cold.
      - minor
@@ -138,14 +140,13 @@ says otherwise. Where the fix is not built yet, the finding stands in
      - The set point leaves the 20% window where resistor spread and
        temperature cross (high resistance at 125 C, low at -40 C).
      - serious
-     - Still open, as D3. Runs at four crossings show the set point leaving
-       its window (balance at 0.960 V and 0.672 V at the tt crossings), while
-       the amplitude stays between 0.646 and 0.920 V because the tail's fixed
-       part and its largest current bracket it. Start-up overshoots by 18.5%
-       at tt with low resistance at -40 C, Q 8.
-     - ``crossings`` configuration (``detector`` and ``startup`` at the four
-       crossings, rows amplitude, startup_time, startup_overshoot,
-       detector_balance and detector_sinks); the misses are pending.
+     - Fixed with F3. The first circuit balanced at 0.960 V and 0.672 V at
+       the tt crossings and overshot by 18.5% at tt with low resistance at
+       -40 C, Q 8. With the new set point the balance is 0.805 to 0.809 V
+       and the overshoot at most 12.8% at the six crossings (``make
+       signoff``, schematic).
+     - ``crossings`` configuration (rows amplitude, startup_time,
+       startup_overshoot, detector_balance and detector_sinks).
    * - P3
      - A circuit that cannot start at code 15 passes every row, because
        startup names no code and freq starts settled.
