@@ -1,23 +1,22 @@
 vco_tune differential capacitance and q at 2.44 ghz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/vco_tune.spice
 
-.param vdd=1.8
+.param supply={vdd}
 .param vcm=0.75
 .param rbit=1k
 .param rcontrol=1k
 .param rbias=10meg
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 
 .subckt tune_point vdd code=0 control=0.9
 xdut tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco_tune
 
 * static bits
-vb0 b0_level 0 {vdd*(code-2*floor(code/2))}
-vb1 b1_level 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2_level 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb3 b3_level 0 {vdd*floor(code/8)}
+vb0 b0_level 0 {supply*(code-2*floor(code/2))}
+vb1 b1_level 0 {supply*(floor(code/2)-2*floor(code/4))}
+vb2 b2_level 0 {supply*(floor(code/4)-2*floor(code/8))}
+vb3 b3_level 0 {supply*floor(code/8)}
 rb0 b0_level b0 {rbit}
 rb1 b1_level b1 {rbit}
 rb2 b2_level b2 {rbit}

@@ -189,8 +189,19 @@ Each unit now has a 13 um MIM from its gate to VSS, which took the ratio to
 stronger driver (16/0.15 um in place of 2/0.15 um) was tried in a schematic
 run at tt and took the kick only from 27 to 22 mV, because what remains is
 the RF ripple of the on switch's channel during start-up, so it was not
-kept. The remaining 1.3 to 2.0% (extracted, ``make signoff``) is listed in
-``signoff/pending``.
+kept. That left 1.3 to 2.0% over the supply (extracted, ``make signoff``).
+
+A probe run of the whole circuit at tt, Q 6, code 15 (schematic, outside CI)
+then separated what remained. The on switch's channel carries the tank's RF
+current through its on resistance, about 20 mV peak once settled, and it is
+dragged 35 mV below VSS while the tank's common mode falls in the first
+60 ns, because the channel reaches VSS only through the 80 kOhm unit
+resistors; the gate itself was kicked 19 mV over VDD at enable. The bit
+buffers' high level is now VGATE, a tap 10 um down the varactor's bias
+string (4.3% under VDD, no extra current), so an on switch's gate less its
+channel stays under the supply. The same probe gave 0.973 of the supply at
+tt, 0.975 at ss_cold and 0.970 at ff_hot; the on resistance rises by about
+5%, and the tuning network's least Q at 2.44 GHz stayed above 50.
 
 Mirrors followed the supply
 ---------------------------
@@ -273,8 +284,60 @@ The drawn core's negative conductance at 2.44 GHz with 2.3 mA of tail is
 8.14, 9.68 and 6.31 mS at tt, ss_cold and ff_hot (extracted, ``core_gm``
 bench of ``signoff/vco_core.toml``), a loop gain of 1.0 to 1.5 against the
 155 ohm tank where the plan asked for 2.5. Start-up is still met at every
-corner, because the loop raises the steered tail at once. The row stands in
-``signoff/pending``.
+corner, because the loop raises the steered tail at once.
+
+The operating point of the same bench (schematic, tt) shows why: at
+1.15 mA a device the 60/0.15 um nfet_01v8_lvt runs at a gm/Id of 12.4 /V,
+but the 120/0.35 um pfet_01v8_lvt, the shortest lvt pfet, is in strong
+inversion at 5.4 /V, and the output conductances take another 0.8 mS. Wider
+cores were tried in the schematic ``core_gm`` bench (``signoff sim`` at tt,
+ss_cold and ff_hot, outside CI), nfet and pfet widths in um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - nfet / pfet
+     - tt
+     - ss_cold
+     - ff_hot
+     - core capacitance, tt
+   * - 60 / 120 (built)
+     - 8.27 mS
+     - 9.81 mS
+     - 6.44 mS
+     - 0.24 pF
+   * - 120 / 240
+     - 9.95 mS
+     - 12.22 mS
+     - 7.31 mS
+     - 0.41 pF
+   * - 120 / 480
+     - 11.01 mS
+     - 13.57 mS
+     - 7.86 mS
+     - 0.60 pF
+   * - 120 / 960
+     - 11.79 mS
+     - 14.48 mS
+     - 8.07 mS
+     - 0.92 pF
+
+Doubling the nfet as well (240 / 480) gave less than 120 / 480. Even the
+widest core, which takes more than the 0.81 pF of padding that the band plan
+can give up, stays at half the 16.1 mS at ff_hot and short of it at ss_cold,
+so the row is out of reach with this core at 2.3 mA and stands in
+``signoff/pending``; the core was not widened, because no width meets the
+row and each step costs tuning range.
+
+The varactor fell short of its range at the cold fast crossing
+--------------------------------------------------------------
+At ff with 1.98 V, -40 C and low passives, the tuning network's small-signal
+range was 1.56 bank steps against 1.6 (schematic, ``tune`` bench of
+``signoff/crossings.toml``). The gates sit at 1.72 V there, only 0.12 V above
+the well at 1.6 V of control, so the cold pfet's depletion is not reached;
+the bias cannot move lower without inverting the troughs at 1.62 V and
+125 C. A twelfth varactor device a side (twelve 10/0.5 um in place of
+eleven) gave 1.71 steps in the same run, for 7 fF more at code 0.
 
 The extracted tank was 0.3 pF heavier
 -------------------------------------

@@ -217,7 +217,9 @@ by a row that runs in CI.
      - serious
      - An off unit's bias resistors go to a per-bit level at mid-supply,
        and each unit's switch gate carries a 13 um MIM to VSS so that the
-       tank's common mode cannot kick it past the supply.
+       tank's common mode cannot kick it past the supply. An on switch's
+       gate sits at VGATE, 4.3% under VDD, since its channel carries the
+       tank's current.
      - stress figures from ``freq``'s own runs at codes 0 and 15 and both
        control ends, rows stress_swing and stress_static.
    * - F5
@@ -273,7 +275,9 @@ Review of the revised plan (V1 to V5)
      - serious
      - Pairs that carry the swing are held to 1.95 V and static pairs to
        their supply. The varactor gates are biased at 0.87 VDD (1.41 to
-       1.72 V over the supply range).
+       1.72 V over the supply range), and twelve devices a side keep the
+       small-signal range where 1.72 V leaves the cold pfet short of
+       depletion.
      - rows stress_swing and stress_static; ``tune_swing`` (capacitance
        with a 0.96 V swing over 0.2 to 1.6 V in 0.1 V steps), row
        tuning_monotonic at the locked corners and the crossings.

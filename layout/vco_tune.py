@@ -10,7 +10,7 @@ SIZES = {
     "varactor_w": 5.0, "varactor_nf": 2, "varactor_l": 0.5,
     "inverter_wn": 1.0, "inverter_wp": 2.0, "level_w": 0.42,
     "mim_bank": 8, "mim_coupling": 26, "mim_padding": 14.1, "mim_gate": 13,
-    "res_bank": 80.0, "res_feed": 150.0, "res_top": 30.0, "res_mid": 85.0, "res_bottom": 115.0,
+    "res_bank": 80.0, "res_feed": 150.0, "res_tap": 10.0, "res_top": 20.0, "res_mid": 85.0, "res_bottom": 115.0,
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,12 +33,13 @@ environment = dict(os.environ)
 for name, value in SIZES.items():
     environment["TUNE_" + name.upper()] = str(value)
 
-# every resistor folds into ten legs; magic extracts 2.99 um less than the legs' sum
-LEGS = 10
-FOLDS = 2.99
-for name in ("bank", "feed", "top", "mid", "bottom"):
-    environment["TUNE_RES_%s_LEGS" % name.upper()] = str(LEGS)
-    environment["TUNE_RES_%s_LEG" % name.upper()] = "%.3f" % ((SIZES["res_" + name] + FOLDS) / LEGS)
+# resistors fold into an even number of legs, ten for the long ones and two for the short ones;
+# magic extracts less than the legs' sum, by these lengths in um, read from its extraction of each
+LEGS = {"bank": 10, "feed": 10, "tap": 2, "top": 2, "mid": 10, "bottom": 10}
+SHORTFALL = {"bank": 2.99, "feed": 2.99, "tap": 3.944, "top": 3.857, "mid": 2.99, "bottom": 2.99}
+for name, legs in LEGS.items():
+    environment["TUNE_RES_%s_LEGS" % name.upper()] = str(legs)
+    environment["TUNE_RES_%s_LEG" % name.upper()] = "%.3f" % ((SIZES["res_" + name] + SHORTFALL[name]) / legs)
 # magic draws over a cell it finds on disk, so start from an empty folder
 os.makedirs(DEVICES, exist_ok=True)
 for stale in os.listdir(DEVICES):
@@ -256,7 +257,7 @@ for bit in range(4):
         top.shapes(layout.layer(LAYERS["met2"][0], 5)).insert(db.Text(name, db.Trans(um(x), um(y + sum(bar) / 2))))
 
 # floor plan; the drivers' top channel keeps 1.34 um from the lowest gate mim
-Y_DRIVER = -21.2
+Y_DRIVER = -22.0
 PAD_Y = BANK_TOP + UNIT_PITCH / 2 + 1.5 + 8.2
 COUPLING_Y = (PAD_Y + 8.2 + 1.5 + 13.2, PAD_Y + 8.2 + 1.5 + 13.2 + 26.4 + 1.0)
 VARACTOR_Y = (COUPLING_Y[1] + 13.2 + 4.9, COUPLING_Y[1] + 13.2 + 4.9 + 8.5)
@@ -312,7 +313,7 @@ for sign in (-1, 1):
 
 # varactors, two rows a side, each device in its own tap ring on a shared well
 for sign in (-1, 1):
-    for row, (y, count) in enumerate(zip(VARACTOR_Y, (6, 5))):
+    for row, (y, count) in enumerate(zip(VARACTOR_Y, (6, 6))):
         xs = [sign * (2.6 + 3.4 * j) for j in range(count)]
         for x in xs:
             place(top, "tune_varactor", x, y)
@@ -360,14 +361,14 @@ point(top, "met2", "met3", VBIAS_X, VBIAS_Y)
 
 
 # bit drivers: inverter, buffer and level pair in a row, tracks above, rails below
-TRACKS = {"b": 3.0, "bar": 3.8, "gate": 4.6, "level": 5.4, "vmid": 6.2}
+TRACKS = {"b": 3.0, "bar": 3.8, "gate": 4.6, "level": 5.4, "vmid": 6.2, "vgate": 7.0}
 RAILS = {"vss": -2.6, "vdd": -3.6}
 DEVICE_PITCH = 2.7
 ROW = [
     ("tune_inv_n", {"g": "b", "b": "bar", "a": "vss"}),
     ("tune_inv_p", {"g": "b", "b": "bar", "a": "vdd"}),
     ("tune_inv_n", {"g": "bar", "b": "gate", "a": "vss"}),
-    ("tune_inv_p", {"g": "bar", "b": "gate", "a": "vdd"}),
+    ("tune_inv_p", {"g": "bar", "b": "gate", "a": "vgate"}),
     ("tune_level_n", {"g": "bar", "b": "vmid", "a": "level"}),
     ("tune_level_n", {"g": "gate", "b": "level", "a": "vss"}),
 ]
@@ -401,12 +402,14 @@ for net in ("b", "bar", "gate", "level"):
 
 DRIVER_X = [-32.4, -16.2, 1.2, 17.4]
 VMID_X = -34.2
+VGATE_X = -33.2
 EDGE = (VMID_X - 0.5, 33.5)
 for bit, x in enumerate(DRIVER_X):
     top.insert(db.DCellInstArray(driver.cell_index(), db.DTrans(x, Y_DRIVER)))
     y = Y_DRIVER + TRACKS["b"]
     label("B%d" % bit, "met2", x + DRIVER_SPAN[0], y - 0.2, x + DRIVER_SPAN[0] + 0.6, y + 0.2)
 rect(top, "met2", VMID_X - 0.25, Y_DRIVER + TRACKS["vmid"] - 0.2, EDGE[1], Y_DRIVER + TRACKS["vmid"] + 0.2)
+rect(top, "met2", VGATE_X - 0.25, Y_DRIVER + TRACKS["vgate"] - 0.2, EDGE[1], Y_DRIVER + TRACKS["vgate"] + 0.2)
 for net, y in RAILS.items():
     rect(top, "met2", EDGE[0] + 0.6, Y_DRIVER + y - 0.3, EDGE[1], Y_DRIVER + y + 0.3)
     label(net.upper(), "met2", EDGE[1] - 1.0, Y_DRIVER + y - 0.3, EDGE[1], Y_DRIVER + y + 0.3)
@@ -414,7 +417,7 @@ for net, y in RAILS.items():
 # driver outputs to the bit lines: met3 up from each driver, met2 across in a channel of its own;
 # the risers stand clear of the line columns
 SOURCES = {0: (-25.4, -24.4), 1: (-13.4, -12.4), 2: (5.0, 6.0), 3: (24.4, 25.4)}
-CHANNEL = Y_DRIVER + 7.3
+CHANNEL = Y_DRIVER + 8.1
 for rank, name in enumerate(["g0", "g1", "g2", "g3", "l0", "l1", "l2", "l3"]):
     bit = int(name[1])
     xs = SOURCES[bit][0 if name[0] == "g" else 1]
@@ -430,11 +433,11 @@ for rank, name in enumerate(["g0", "g1", "g2", "g3", "l0", "l1", "l2", "l3"]):
 rect(top, "met3", -0.5, Y_DRIVER + RAILS["vss"] - 0.25, 0.5, -UNIT_PITCH / 2)
 point(top, "met2", "met3", 0.0, Y_DRIVER + RAILS["vss"])
 
-# bias string below the rails, ends up, in the order vdd, vbias, vmid, vss
+# bias string below the rails, ends up, in the order vdd, vgate, vbias, vmid, vss
 STRING_Y = Y_DRIVER + RAILS["vdd"] - 1.0
 ends = []
 string_x = -30.0
-for name in ("tune_res_top", "tune_res_mid", "tune_res_bottom"):
+for name in ("tune_res_tap", "tune_res_top", "tune_res_mid", "tune_res_bottom"):
     half = max(b.right for b in shapes(name, "li")) + 0.46
     string_x += half if ends else 0.0
     y = STRING_Y + min(b.bottom for b in shapes(name, "li"))
@@ -443,7 +446,7 @@ for name in ("tune_res_top", "tune_res_mid", "tune_res_bottom"):
         contact_end(top, box)
         ends.append(box)
     string_x += half + 1.0
-vdd_end, vbias_a, vbias_b, vmid_a, vmid_b, vss_end = ends
+vdd_end, vgate_a, vgate_b, vbias_a, vbias_b, vmid_a, vmid_b, vss_end = ends
 for box, rail in ((vdd_end, "vdd"), (vss_end, "vss")):
     x = box.center().x
     rect(top, "met1", box.left, box.top - 0.3, box.right, Y_DRIVER + RAILS[rail] + 0.3)
@@ -451,15 +454,23 @@ for box, rail in ((vdd_end, "vdd"), (vss_end, "vss")):
 wire_y = vbias_a.center().y
 rect(top, "met1", vbias_a.left, wire_y - 0.3, vbias_b.right, wire_y + 0.3)
 rect(top, "met1", vmid_a.left, wire_y - 0.3, vmid_b.right, wire_y + 0.3)
+rect(top, "met1", vgate_a.left, wire_y - 0.3, vgate_b.right, wire_y + 0.3)
 x = (vbias_a.right + vbias_b.left) / 2
 point(top, "met1", "met2", x, wire_y - 0.5)
 rect(top, "met2", VBIAS_X - 0.25, wire_y - 0.75, x + 0.25, wire_y - 0.25)
 rect(top, "met2", VBIAS_X - 0.25, wire_y - 0.75, VBIAS_X + 0.25, VBIAS_Y + 0.25)
 x = (vmid_a.right + vmid_b.left) / 2
 point(top, "met1", "met3", x, wire_y + 0.5)
-rect(top, "met3", VMID_X - 0.25, wire_y + 0.25, x + 0.25, wire_y + 0.75)
-rect(top, "met3", VMID_X - 0.25, wire_y + 0.25, VMID_X + 0.25, Y_DRIVER + TRACKS["vmid"] + 0.25)
+rect(top, "met3", x - 0.25, wire_y + 0.25, x + 0.25, wire_y + 1.6)
+rect(top, "met3", VMID_X - 0.25, wire_y + 1.1, x + 0.25, wire_y + 1.6)
+rect(top, "met3", VMID_X - 0.25, wire_y + 1.1, VMID_X + 0.25, Y_DRIVER + TRACKS["vmid"] + 0.25)
 point(top, "met2", "met3", VMID_X, Y_DRIVER + TRACKS["vmid"])
+# vgate on met4, under the vmid band and over the vbias one, up to its track
+x = (vgate_a.right + vgate_b.left) / 2
+point(top, "met1", "met4", x, wire_y + 0.5)
+rect(top, "met4", VGATE_X - 0.3, wire_y + 0.2, x + 0.25, wire_y + 0.8)
+rect(top, "met4", VGATE_X - 0.3, wire_y + 0.2, VGATE_X + 0.3, Y_DRIVER + TRACKS["vgate"] + 0.3)
+point(top, "met2", "met4", VGATE_X, Y_DRIVER + TRACKS["vgate"])
 
 # tank ports on the top edge
 for sign, name in ((-1, "TANKP"), (1, "TANKN")):

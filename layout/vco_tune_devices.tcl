@@ -49,7 +49,7 @@ foreach name {bank coupling padding gate} {
 }
 
 # resistors folded into an even number of legs, so both ends are on one side
-foreach name {bank feed top mid bottom} {
+foreach name {bank feed tap top mid bottom} {
     set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set p l [size res_${name}_leg]
     dict set p nx [size res_${name}_legs]

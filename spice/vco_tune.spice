@@ -1,24 +1,26 @@
 .subckt vco_tune tankp tankn vctrl b0 b1 b2 b3 vdd vss
 * bit drivers, minimum size since the bits are static and the gates sit at a differential ground
+* the buffers' high level is vgate, 4.3% under vdd, so that an on switch's gate less its channel stays under
+* the supply while the channel carries up to 35 mV of the tank's current and of the start-up transient
 xinv0n b0_bar b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0p b0_bar b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf0n b0_gate b0_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf0p b0_gate b0_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf0p b0_gate b0_bar vgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xinv1n b1_bar b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1p b1_bar b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf1n b1_gate b1_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf1p b1_gate b1_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf1p b1_gate b1_bar vgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xinv2n b2_bar b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2p b2_bar b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf2n b2_gate b2_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf2p b2_gate b2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf2p b2_gate b2_bar vgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xinv3n b3_bar b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3p b3_bar b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf3n b3_gate b3_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbuf3p b3_gate b3_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf3p b3_gate b3_bar vgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bit levels, vmid when the bit is off and vss when it is on
 * an off switch biased at vdd saw its drain swing 0.4 V past the supply, so it sits at mid-supply instead
@@ -145,13 +147,13 @@ xcg3_7 b3_gate vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xrp3_7 p3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
 xrn3_7 n3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
 
-* varactor coupling, two 26 um mims a side are 5.7 times the varactor's 0.48 pF
+* varactor coupling, two 26 um mims a side are 5.2 times the varactor's 0.52 pF
 xccp0 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xccp1 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xccn0 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xccn1 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* varactor pair, eleven 10/0.5 devices a side for 117 fF of differential range
+* varactor pair, twelve 10/0.5 devices a side for 1.7 bank steps of range at ff, 1.98 V, -40 C
 * the model's body resistance is per device, so each device needs its own well tap in layout
 xvarp0 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarp1 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -164,6 +166,7 @@ xvarp7 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 a
 xvarp8 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarp9 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarp10 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvarp11 vctrl gatep vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 xvarn0 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarn1 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -176,16 +179,18 @@ xvarn7 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 a
 xvarn8 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarn9 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xvarn10 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xvarn11 vctrl gaten vctrl vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * varactor gate bias
 * 150k feeds set a 330 khz corner with the coupling mims, and above it kvco falls by up to 15%
 xrgp gatep vbias vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrgn gaten vbias vss sky130_fd_pr__res_high_po w=0.35 l=150
 
-* bias string, about 8 uA
+* bias string, about 8 uA; its first 10 um tap the bit buffers' high level vgate
 * vbias at 0.87 vdd keeps the gate to well peak under 1.95 V at 1.98 V and 0.2 V of control, and
 * leaves the troughs short of inversion at 1.62 V and 125 C; no fixed fraction reaches both with margin
-xrtop vdd vbias vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrtap vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrtop vgate vbias vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrmid vbias vmid vss sky130_fd_pr__res_high_po w=0.35 l=85
 xrbot vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=115
 

@@ -48,17 +48,17 @@ and coil Q 6 and 8.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| f_low | at most 2.35 GHz | 2.431 GHz, ff_hot, Q 8 (missed) | 2.310 GHz, ff_hot, Q 8 | met, extracted |
-| f_high | at least 2.55 GHz | 2.982 GHz, ss_cold, Q 6 | 2.706 GHz, ss_cold, Q 6 | met, extracted |
-| amplitude | 0.64 to 0.96 V | 0.757 to 0.791 V | 0.760 to 0.796 V | met, extracted |
-| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.770 to 0.798 V | met, extracted |
-| startup_time | at most 200 ns | 84.1 ns, ss_cold, Q 6 | 87.0 ns, ss_cold, Q 6 | met, extracted |
+| f_low | at most 2.35 GHz | 2.422 GHz, ff_hot, Q 8 (missed) | 2.303 GHz, ff_hot, Q 8 | met, extracted |
+| f_high | at least 2.55 GHz | 2.975 GHz, ss_cold, Q 6 | 2.700 GHz, ss_cold, Q 6 | met, extracted |
+| amplitude | 0.64 to 0.96 V | 0.757 to 0.791 V | 0.760 to 0.795 V | met, extracted |
+| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.763 to 0.795 V | met, extracted |
+| startup_time | at most 200 ns | 84.6 ns, ss_cold, Q 6 | 87.5 ns, ss_cold, Q 6 | met, extracted |
 | startup_overshoot | at most 15% | 4.6%, ss_cold, Q 8 | 0.32%, ss_cold, Q 6 | met, extracted |
-| power | at most 20 mW | 8.14 mW, tt, Q 6 | 8.59 mW, tt, Q 6 | met, extracted |
-| function_typical | 2.35 to 2.55 GHz | 2.565 to 2.579 GHz (missed) | 2.404 to 2.418 GHz | met, extracted |
-| function | at least 0.3 V | 0.505 V, ss_cold, Q 8 | 0.508 V, ss_cold, Q 8 | met, extracted |
+| power | at most 20 mW | 8.17 mW, tt, Q 6 | 8.62 mW, tt, Q 6 | met, extracted |
+| function_typical | 2.35 to 2.55 GHz | 2.555 to 2.569 GHz (missed) | 2.396 to 2.410 GHz | met, extracted |
+| function | at least 0.3 V | 0.505 V, ss_cold, Q 6 | 0.509 V, ss_cold, Q 8 | met, extracted |
 | alc_stability | at most 15% | 0% | 0% | met, extracted |
-| pushing (stretch) | at most 40 MHz/V | 29.6 MHz/V | 25.1 MHz/V | met, extracted |
+| pushing (stretch) | at most 40 MHz/V | 31.6 MHz/V | 26.1 MHz/V | met, extracted |
 | code_overlap, phase_noise, model_agreement | | not measured | not measured | pending, model not built |
 | logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not measured | not measured | pending, vco_ctrl not built |
 
@@ -73,14 +73,14 @@ drawn block (detector, reference, bias) have one figure.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.041%, ff_hot, Q 6 | 0.029%, ff_hot, Q 6 | met |
-| stress_swing | at most 1.95 V | 1.932 V, ff_hot, Q 8 | 1.918 V, ff_hot, Q 8 | met |
-| stress_static | at most 1.0 of the supply | 1.020, ss_cold, Q 6 | 1.020, ss_cold, Q 6 | missed, pending |
+| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.045%, ff_hot, Q 6 | 0.032%, ff_hot, Q 6 | met |
+| stress_swing | at most 1.95 V | 1.916 V, ff_hot, Q 8 | 1.904 V, ff_hot, Q 8 | met |
+| stress_static | at most 1.0 of the supply | 0.975, ss_cold, Q 6 | 0.975, ss_cold, Q 6 | met |
 | standby_current (tt) | at most 100 uA | 88.9 uA | 88.9 uA | met |
-| tuning_monotonic | at least 0 fF | | 1.39 fF, tt | met |
-| tuning_range_low, tuning_range_high | at least 1.2 code steps | | 1.98 and 1.97, ss_cold | met |
-| varactor_range | at least 1.6 LSB | | 2.12 LSB, ss_cold | met |
-| tune_q | at least 30 | | 80.7, ff_hot | met |
+| tuning_monotonic | at least 0 fF | | 1.49 fF, tt | met |
+| tuning_range_low, tuning_range_high | at least 1.2 code steps | | 2.13 and 2.13, ss_cold | met |
+| varactor_range | at least 1.6 LSB | | 2.28 LSB, ss_cold | met |
+| tune_q | at least 30 | | 78.6, ss_cold | met |
 | detector_balance | 0.72 to 0.88 V | 0.801 to 0.818 V | | met |
 | detector_balance_mismatch (20 samples a corner) | mean +/- 3 sigma in 0.68 to 0.92 V | 0.769 to 0.842 V, ff_hot | | met |
 | detector_deficit | within 30 mV | -28.3 mV, ss_cold | | met |
@@ -96,9 +96,9 @@ drawn block (detector, reference, bias) have one figure.
 
 With EN low the supply current is 128 uA at ff_hot (schematic `standby`
 run outside CI, after the tail's enable switch went to L 0.5); the row holds
-at tt, where the plan sets its budget. `stress_static` misses by 2.0%: an on bank switch's gate (at VDD) and
-channel (at VSS) carry about 25 mV of the start-up ripple beyond their static
-levels; the settled figure is 1.00. `make montecarlo` runs 100 detector
+at tt, where the plan sets its budget. An on bank switch's gate sits at
+VGATE, 4.3% under the supply, so that its channel's ripple keeps
+`stress_static` under the supply. `make montecarlo` runs 100 detector
 samples at each locked corner and 20 start-ups at tt, Q 6, and records them
 in `doc/montecarlo.rst`.
 
@@ -108,24 +108,25 @@ at six corners outside the locked set, where resistor spread, temperature
 and process cross: tt, 1.8 V, 125 C, passives high; tt, 1.8 V, -40 C,
 passives low; ss, 1.62 V, -40 C, passives low; ff, 1.62 V, 125 C, passives
 high; ff, 1.98 V, -40 C, passives low; fs, 1.8 V, -40 C, passives low. In
-the same `make signoff` every row there is met except two:
+the same `make signoff` every row there is met except one:
 
 | Row | Limit | Worst at the crossings |
 |---|---|---|
-| amplitude | 0.64 to 0.96 V | 0.725 to 0.809 V |
-| startup_time | at most 200 ns | 111.7 ns, ff_res_high_hot, Q 6 |
-| startup_overshoot | at most 15% | 12.8%, ff_res_low_cold, Q 8 |
+| amplitude | 0.64 to 0.96 V | 0.723 to 0.809 V |
+| startup_time | at most 200 ns | 111.6 ns, ff_res_high_hot, Q 6 |
+| startup_overshoot | at most 15% | 12.7%, ff_res_low_cold, Q 8 |
 | detector_balance | 0.72 to 0.88 V | 0.805 to 0.809 V |
-| tuning_monotonic | at least 0 fF | 0.76 fF, ff_res_low_cold |
-| tuning_range_low, tuning_range_high | at least 1.2 code steps | 1.61, ff_res_low_cold |
-| tune_q | at least 30 | 53.5, ff_res_high_hot |
-| varactor_range | at least 1.6 LSB | 1.56, ff_res_low_cold (missed, pending) |
+| tuning_monotonic | at least 0 fF | 0.74 fF, ff_res_high_hot |
+| tuning_range_low, tuning_range_high | at least 1.2 code steps | 1.74, ff_res_low_cold |
+| tune_q | at least 30 | 51.2, ff_res_high_hot |
+| varactor_range | at least 1.6 LSB | 1.71, ff_res_low_cold |
 | core_gm | at least 16.1 mS | 6.62 mS, ff_res_high_hot (missed, pending) |
 
 The core's negative conductance at 2.3 mA of tail is 6.3 to 9.7 mS, a
 start-up loop gain of 1.0 to 1.5 against the 155 ohm tank where the plan
 asked for 2.5. Start-up is still met everywhere, because the loop raises
-the steered tail about 15 ns after enable. Every open item, with its reason
+the steered tail about 15 ns after enable. Wider cores, tried up to 0.92 pF,
+stay short of the row (`doc/design_failures.rst`). Every open item, with its reason
 and best figure, is listed in `signoff/pending`, which `make test` prints.
 
 ![Envelope of the tank swing from enable](doc/plots/startup.png)
@@ -146,7 +147,7 @@ the `make signoff` above (`signoff/vco_core.toml` and `signoff/vco_tune.toml`).
 | Cell | Size | Wiring capacitance | DRC (Magic, KLayout) | LVS (netgen) |
 |---|---|---|---|---|
 | vco_core | 58.56 x 53.23 um | 294 fF | clean | match |
-| vco_tune | 69.30 x 358.18 um | 1935 fF | clean | match |
+| vco_tune | 69.30 x 359.11 um | 1958 fF | clean | match |
 
 The core's pairs are interdigitated about the tank's axis with dummies, the
 nfet pair in a p-tap ring and the pfet pair in its own n-well on TAIL, and
@@ -223,10 +224,10 @@ the same for every case, which the frequency rows' margins take.
 | detector | an operating point and two driven swings of 210 cycles |
 
 In the `make signoff` of this revision on 8 cores, the four configurations
-took 1186 s of wall time and 143 CPU-minutes in all. `signoff/vco.toml` took
-1038 s and 130 CPU-minutes, with its longest single run 296 s (`top`, tt,
-Q 6); `signoff/crossings.toml` took 134 s; the core's and the tuning
-network's own configurations took 6 and 8 s. `make test` prints these
+took 1306 s of wall time and 153 CPU-minutes in all. `signoff/vco.toml` took
+1134 s and 137 CPU-minutes, with its longest single run 317 s (`freq`,
+ss_cold, Q 8); `signoff/crossings.toml` took 155 s; the core's and the tuning
+network's own configurations took 7 s each. `make test` prints these
 figures for each configuration. `signoff/blocks.toml` holds the undrawn
 blocks and the benches that the whole circuit and the crossings share.
 
