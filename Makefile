@@ -13,6 +13,13 @@ top startup freq power push alc_step bias detector tune tune_swing standby coil:
 coil-netlist:
 	$(PYTHON) model/coil_netlist.py
 
+# the control logic: its Icarus benches, its routed block, and its synthesised cells as a transistor netlist
+rtl flow model:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+ctrl-netlist:
+	$(MAKE) -C flow netlist
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -21,7 +28,7 @@ unit:
 # command file being written to its log's last write
 CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml
 
-signoff: layout
+signoff: layout ctrl-netlist
 	@mkdir -p build; status=0; wall=0; cpu=0; TIMEFORMAT='%R %U %S'; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -62,4 +69,17 @@ layout:
 
 test: unit signoff
 
-.PHONY: all top startup freq power push alc_step bias detector tune tune_swing standby coil coil-netlist unit signoff layout montecarlo test
+# tuning over VCTRL in 0.1 V steps at codes 0, 7, 8 and 15 on the extracted core and tuning network, at
+# the three corners and at ff with 1.62 V and 125 C, recorded in doc/ with any run that failed
+SWEEP = build/sweep
+
+sweep: layout
+	rm -rf $(SWEEP)
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at code=0,7,8,15 --out $(SWEEP)/$$corner || true; done
+	$(SIGNOFF) sim $(CONFIG) sweep --corner ff_hot --at vdd=1.62 --at code=0,7,8,15 --out $(SWEEP)/ff_low_supply || true
+	cd benches && $(PYTHON) sweep_record.py --out ../doc/sweep.rst \
+		--run "tt" ../$(SWEEP)/tt --run "ss_cold" ../$(SWEEP)/ss_cold --run "ff_hot" ../$(SWEEP)/ff_hot \
+		--run "ff, 1.62 V, 125 C, passives low" ../$(SWEEP)/ff_low_supply
+
+.PHONY: all top startup freq power push alc_step bias detector tune tune_swing standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout montecarlo sweep test

@@ -1,6 +1,8 @@
 amplitude loop response to a step of the tank's loss
 .param supply={vdd} qcoil=6 code=8 control=0.9 t_enable=1n
 .include benches/fixture.spice
+.include benches/bits.spice
+.include benches/control.spice
 
 iref iref 0 20u
 riref iref 0 10meg

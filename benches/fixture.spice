@@ -1,27 +1,12 @@
-* shared by every whole-circuit deck
+* shared by every whole-circuit deck; the band code comes from benches/bits.spice or the control logic,
+* and the control from benches/control.spice or the deck
 .include spice/vco_top.spice
 .include spice/coil.spice
 .include spice/divider_load.spice
 
-* band code and control, set by each deck through code and control
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-
-* supply, bits and control through real source impedances
+* supply through a real source impedance
 vsupply supply 0 {supply}
 rsupply supply vdd 0.2
-vbit0 bit0src 0 {bit0*supply}
-vbit1 bit1src 0 {bit1*supply}
-vbit2 bit2src 0 {bit2*supply}
-vbit3 bit3src 0 {bit3*supply}
-rbit0 bit0src b0 1k
-rbit1 bit1src b1 1k
-rbit2 bit2src b2 1k
-rbit3 bit3src b3 1k
-vcontrol controlsrc 0 {control}
-rcontrol controlsrc vctrl 1k
 
 xdut vdd 0 en iref vctrl b0 b1 b2 b3 tankp tankn outp outn vco_top
 xcoil tankp tankn 0 coil qcoil={qcoil}

@@ -1,6 +1,8 @@
 frequency at the corners of the tuning range
 .param supply={vdd} qcoil=6 code=15 control=0.2 t_enable=1n
 .include benches/fixture.spice
+.include benches/bits.spice
+.include benches/control.spice
 
 iref iref 0 20u
 riref iref 0 10meg

@@ -1,6 +1,8 @@
 supply power at steady state
 .param supply={vdd} qcoil=6 code=8 control=0.9 t_enable=1n
 .include benches/fixture.spice
+.include benches/bits.spice
+.include benches/control.spice
 
 iref iref 0 20u
 riref iref 0 10meg

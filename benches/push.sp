@@ -1,6 +1,8 @@
 supply pushing near 2.44 GHz
 .param supply=1.75 qcoil=6 code=8 control=0.9 t_enable=1n
 .include benches/fixture.spice
+.include benches/bits.spice
+.include benches/control.spice
 
 iref iref 0 20u
 riref iref 0 10meg

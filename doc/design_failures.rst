@@ -378,3 +378,48 @@ loop could only pull it back. A hold of 25 ns in place of 15 ns gave 16.1%.
 The fixed tail is now 1.45 mA in place of 1.6 mA, which gave 12.8% there
 and 84 ns of t90 at ss_cold, Q 6 (schematic runs outside CI). Both this
 corner and fs with low passives at -40 C are now crossings.
+
+Design failures met in the model and the control logic
+======================================================
+
+The model's core read by its small-signal capacitance
+------------------------------------------------------
+The first model took the fixed part of the tank (core, loop and buffer) from
+an AC run at the core's bias point with the tail at its operating current.
+Its frequency at codes 0 and 15 then differed from the extracted circuit's
+transients by up to 1.73% at ff_hot, Q 8, and by 1.1% the other way at
+ss_cold (``signoff sim`` of the model bench at both corners, outside CI),
+against a row of 1%. In oscillation the core's devices conduct only over
+part of each cycle, so their capacitance differs from the one at the
+balanced bias point. The fixed part is now read from a short transient that
+drives the blocks with the model's own swing and takes the fundamental of
+their current. The largest error at codes 0 and 15 fell to 0.69%
+(``make signoff``, ff_hot, Q 8).
+
+The tail's noise read through a noisy sense resistor
+----------------------------------------------------
+The first tail-noise deck sensed the tail's current through 0.1 ohm into
+an ideal source, and the resistor's own thermal noise, read back as a
+current, gave 1.7e-19 A^2/Hz at twice the carrier, far above the tail
+itself. The current is now read by a noiseless current-controlled source in
+series with the core, so the tail sees the core's own tail node as its load.
+
+Band switching disturbed the bias string
+----------------------------------------
+The whole-circuit ``top`` bench loads code 7 over code 8 through the control
+logic at 1 us. Read 100 ns after the load, the frequency had risen by 1.13
+to 1.16% at tt and ff_hot but by 7.5% at ss_cold, Q 6 and 8 (``make
+signoff``, extracted). A run of the tuning network alone at ss_cold
+(schematic, outside CI) showed why. Turning seven units on draws their gate
+charge from VGATE, a 10 kOhm tap of the varactor's bias string, and turning
+eight units off raises their channels to VMID through the same string. VMID
+fell from 0.81 to 0.27 V and VBIAS from 1.40 to 1.15 V 100 ns after the
+switch, and they returned to within 22 mV at 500 ns and 9 mV at 1 us. The
+bench now reads the loaded code 400 ns after the load, and the datasheet
+gives the band switch's settling time. A buffered VMID and a VGATE of its
+own would shorten it; neither is built.
+
+The control logic's die held no power strap
+-------------------------------------------
+A 40 by 40 um die left the stock flow's power grid no room for its met5
+strap (PDN-0185). The die is 50 by 50 um.

@@ -310,6 +310,10 @@ for sign in (-1, 1):
     rect(top, "met3", x0, COUPLING_Y[0] + 13.0, x1, COUPLING_Y[1] - 13.0)
     x0, x1 = sorted((sign * GATE_RISER[0], sign * GATE_RISER[1]))
     rect(top, "met4", x0, COUPLING_Y[0], x1, VARACTOR_Y[1] + 3.2)
+    # the varactor gates named in the top cell, for the model's probe of their swing and noise
+    y = (COUPLING_Y[0] + VARACTOR_Y[1] + 3.2) / 2
+    top.shapes(layout.layer(LAYERS["met4"][0], 5)).insert(
+        db.Text("gatep" if sign < 0 else "gaten", db.Trans(um((x0 + x1) / 2), um(y))))
 
 # varactors, two rows a side, each device in its own tap ring on a shared well
 for sign in (-1, 1):

@@ -1,0 +1,311 @@
+haztank: 2.4 GHz LC VCO for SKY130
+==================================
+
+haztank is a complementary cross-coupled LC oscillator for the synthesiser
+of a Bluetooth Low Energy transceiver, built on sky130A. From 1.8 V it
+covers 2.35 to 2.55 GHz with a 4-bit band code and a control voltage, and
+an amplitude loop holds the differential tank swing at 0.8 V peak over
+1.62 to 1.98 V and -40 to 125 C with no trimming. A CML buffer drives the
+divider's input. The tank coil is a planar spiral on met5 outside the drawn
+core. The band register, ``vco_ctrl``, is synthesisable logic that loads the
+band code on a reference clock.
+
+Every figure below names the run that made it and says whether it comes
+from the Python model, the schematic or the extracted layout of the core
+and the tuning network (the tail, the amplitude loop and the buffer are
+always schematics with estimated wire loads). Unless a row says otherwise
+the figure is the worst over tt, ss_cold (ss, 1.62 V, -40 C, passives high)
+and ff_hot (ff, 1.98 V, 125 C, passives low), with coil Q 6 and 8 at
+2.44 GHz. Phase noise is an estimate from ``.noise``, because ngspice has no
+periodic noise analysis.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V (1.62 to 1.98 V) and ground
+   * - EN
+     - input
+     - asynchronous enable, high to run; it goes straight to the analog
+       blocks and never through the logic
+   * - IREF
+     - input
+     - 20 uA reference current, drawn out of the pin by a cascoded sink
+   * - VCTRL
+     - analog input
+     - control voltage, 0.2 to 1.6 V; frequency rises with it
+   * - B0 to B3
+     - input
+     - band code, B3 the MSB; code 0 is the highest band
+   * - TANKP, TANKN
+     - analog
+     - the coil's two ends
+   * - OUTP, OUTN
+     - output
+     - CML outputs to the divider's input (a CML latch's clock pair)
+
+``vco_ctrl`` drives B0 to B3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - reference clock, 16 to 52 MHz; never a clock derived from the VCO
+   * - reset_n
+     - input
+     - asynchronous reset, low active; sets code 8
+   * - load
+     - input
+     - loads b_in on the next rising clock edge
+   * - b_in[3:0]
+     - input
+     - band code to load
+   * - b[3:0]
+     - output
+     - to B0 to B3; all four bits change on one clock edge
+
+Operation
+---------
+
+While EN is low the set point, the bias mirrors and the varactor bias stay
+on, a 10 uA trickle holds the core at its resting levels, the detector's
+sinks and the buffer are cut, and the loop's output (VSTEER) is preset.
+When EN rises the core starts on the tail's fixed part and the preset, and
+about 15 ns later the loop takes over and trims the steered part of the
+tail until the detector matches its replica plus the set point. The band
+code selects binary-weighted MIM units, and VCTRL tunes a MIM-coupled pfet
+varactor pair within the band.
+
+The register in ``vco_ctrl`` loads b_in when load is high at a rising edge
+of clk. b_in and load must come from clk's domain with the setup and hold
+of the flow's constraints (20 ns clock, 4 ns of external delay either
+side). reset_n is released asynchronously, so load must be low while
+reset_n rises.
+
+Electrical characteristics
+--------------------------
+
+Figures from the ``make signoff`` of this revision (extracted core and
+tuning network) unless the source says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Figure, worst corner
+     - Source
+   * - lowest frequency, codes 0 to 15, VCTRL 0.2 to 1.6 V
+     - at most 2.35 GHz
+     - 2.303 GHz, ff_hot, Q 8
+     - extracted
+   * - highest frequency
+     - at least 2.55 GHz
+     - 2.700 GHz, ss_cold, Q 6
+     - extracted
+   * - code 8 at VCTRL 0.9 V, tt
+     - 2.35 to 2.55 GHz
+     - 2.387 GHz at Q 6, 2.401 GHz at Q 8
+     - extracted
+   * - overlap of adjacent codes over VCTRL, share of the code step
+     - at least 20%
+     - 116%, ss_cold, Q 6
+     - model
+   * - differential tank amplitude, peak
+     - 0.64 to 0.96 V
+     - 0.760 to 0.795 V (ss_cold to ff_hot)
+     - extracted
+   * - the same over 6 mismatch samples at tt
+     - 0.64 to 0.96 V
+     - 0.762 to 0.794 V
+     - extracted
+   * - start-up to 90% of the swing, from enable
+     - at most 200 ns
+     - 87.5 ns, ss_cold, Q 6
+     - extracted
+   * - overshoot of the start-up envelope
+     - at most 15%
+     - 0.39%, ss_cold, Q 6
+     - extracted
+   * - loop's ring after a step of the tank's loss
+     - at most 15%
+     - 0% (no second excursion)
+     - extracted
+   * - phase noise at 1 MHz from 2.44 GHz, tt
+     - at most -108 dBc/Hz
+     - -113.9 dBc/Hz, Q 6
+     - model, estimate
+   * - power at tt, 1.8 V, 27 C, Q 6
+     - at most 20 mW
+     - 8.62 mW
+     - extracted
+   * - swing at the divider's input, peak differential
+     - at least 0.3 V
+     - 0.509 V, ss_cold, Q 8
+     - extracted
+   * - model's frequency against the transistors, codes 0 and 15
+     - at most 1%
+     - 0.69%, ff_hot, Q 8
+     - model and extracted
+   * - supply pushing at 2.44 GHz, tt
+     - at most 40 MHz/V (stretch)
+     - 26.1 MHz/V, Q 8
+     - extracted
+   * - phase noise at 1 MHz, tt
+     - at most -115 dBc/Hz (stretch)
+     - -113.9 dBc/Hz, Q 6, missed
+     - model, estimate
+   * - frequency at 250 ns against 1 us after enable
+     - at most 0.1%
+     - 0.030%, ff_hot, Q 6
+     - extracted
+   * - supply current with EN low, tt
+     - at most 100 uA
+     - 88.9 uA
+     - extracted
+   * - band switch, code 8 to 7 through vco_ctrl, read 400 ns on
+     - 0.5 to 2.5% rise
+     - 1.32 to 1.44%, codes 8 then 7 read at every corner
+     - extracted
+   * - vco_ctrl: routed violations, setup and hold slack with 5% derate
+     - 0, at least 0, at least 0
+     - 0, 13.34 ns, 0.104 ns
+     - OpenROAD, OpenSTA
+   * - vco_ctrl: failures of its Icarus benches, unknown bits after reset
+     - 0, 0
+     - 0, 0
+     - Icarus
+
+Tuning plan
+-----------
+
+The tank's differential capacitance runs from about 1.5 pF (code 0) to
+2.2 pF (code 15) with the coil's 2.01 nH. The bank's step is about 55 fF
+differential, and twelve 10/0.5 um varactor devices a side give 2.3 to 2.8
+code steps of small-signal range at the locked corners and at least 1.71 at
+the crossings. At tt the carrier of 2.44 GHz falls on code 7 near 0.9 V of
+control. The model's adjacent bands overlap by at least 116% of a code step
+(ss_cold, Q 6). The transistors' sweep (``make sweep``) tunes monotonically
+at codes 0, 7, 8 and 15 at every corner swept, with a least rise of
+0.11 MHz per 0.1 V step (code 15, ss_cold), and gives codes 7 and 8 an
+overlap of 83% (ss_cold) to 133% (ff_hot). The model's range over the
+control is about 20% wider than the sweep's, so its overlap there reads
+about a third of a step high.
+
+.. image:: plots/tuning.png
+
+The plot shows the model's tuning curves at tt, Q 6, and the transistors'
+sweep from ``make sweep`` (``doc/sweep.rst``), both on the extracted core
+and tuning network.
+
+Start-up and the amplitude loop
+-------------------------------
+
+The detector is a pair of MIM-coupled nfet source followers that conduct
+near the swing's peaks, and the replica is the same pair with no swing.
+The set point is a V_BE plus delta-V_BE term built from like res_high_po
+resistors, so that its fall with temperature cancels the rise of the
+detector's rectification deficit. A five-transistor OTA drives VSTEER. The
+loop settles within 87.5 ns, ss_cold, Q 6 of enable at the slowest corner with an
+overshoot of at most 0.39%, ss_cold, Q 6.
+
+.. image:: plots/startup.png
+
+Phase noise
+-----------
+
+The estimate sums the noise of every block, each taken from ``.noise`` at
+its bias point at the same corner, over the tank's susceptance slope at the
+carrier: the coil's loss, the tuning network, the core with the loop and
+the buffer, and the tail's noise at twice the carrier commutated by the
+core. Two low-frequency sources are added as frequency noise through their
+sensitivities: the varactor bias resistors through K_VCO, and the tail's
+noise near the carrier (its flicker included) through the frequency's
+dependence on the tail current. The core's devices are counted as they
+are at the balanced bias point, where they are noisiest, so the estimate
+errs high. At tt, Q 6, the terms alone give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Density
+     - Alone at 1 MHz
+   * - coil's loss
+     - 8.8e-23 A^2/Hz
+     - -126.9 dBc/Hz
+   * - tuning network
+     - 2.9e-24 A^2/Hz
+     - -141.7 dBc/Hz
+   * - core, loop and buffer at their bias
+     - 3.0e-22 A^2/Hz
+     - -121.7 dBc/Hz
+   * - tail at twice the carrier, commutated
+     - 8.0e-23 A^2/Hz
+     - -127.3 dBc/Hz
+   * - varactor bias resistors through K_VCO (38 MHz/V)
+     - 0.14 Hz^2/Hz
+     - -131.4 dBc/Hz
+   * - tail near the carrier through 6.3 MHz/mA
+     - 5.9 Hz^2/Hz
+     - -115.3 dBc/Hz
+   * - sum
+     -
+     - -113.9 dBc/Hz
+
+The tail's flicker noise near the carrier dominates, through the core's
+capacitance changing with the tail current; at Q 8 the estimate is
+-114.8 dBc/Hz.
+
+.. image:: plots/phase_noise.png
+
+Layout
+------
+
+The core (58.56 by 53.23 um) and the tuning network (69.30 by 359.11 um)
+are drawn by ``layout/vco_core.py`` and ``layout/vco_tune.py``, pass Magic
+and KLayout DRC and netgen LVS, and are extracted with capacitance only.
+The core's pairs are interdigitated about the tank's axis with dummies, and
+TANKP and TANKN leave on met4 and met5 at one edge. Each bank unit is one
+cell placed 15 times in a column mirrored about the tank's axis, with the
+MSB units on every other slot.
+
+.. image:: plots/vco_core_layout.png
+
+.. image:: plots/vco_tune_layout.png
+
+Integration notes
+-----------------
+
+- The coil connects across TANKP and TANKN; the IP was verified with a
+  2.01 nH spiral of Q 6 and 8 at 2.44 GHz and about 0.1 pF from each end
+  to the substrate (``spice/coil.spice``).
+- IREF must be a cascoded 20 uA sink; the tail and the loop scale with it.
+- EN may be driven at any time; the IP oscillates within 200 ns of its
+  rising edge. While EN is low the supply current is 88.9 uA at tt.
+- A band switch draws its units' charge from the varactor's bias string.
+  After the MSB transition (code 8 to 7) the bias returns to within 22 mV
+  in 500 ns and 9 mV in 1 us at ss_cold (schematic run of the tuning
+  network alone), so a band search should wait about 0.5 us per step.
+- ``vco_ctrl`` times at a 20 ns clock with 13.3 ns of setup slack at
+  ss, 1.60 V, -40 C, and 0.10 ns of hold slack at ff, 1.95 V, -40 C.
+
+What was not verified
+---------------------
+
+- The core's start-up loop gain at the enable current is 1.0 to 1.5, short
+  of the 2.5 the plan asked for; start-up is met everywhere, and wider
+  cores were tried without reaching it (``signoff/pending``).
+- The tail, the loop and the buffer are not drawn.
+- The phase-noise stretch target of -115 dBc/Hz is missed by the estimate.

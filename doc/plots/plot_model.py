@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Generator of doc/plots/tuning.png and doc/plots/phase_noise.png: the model's tuning curves at tt,
+coil Q 6, with the transistor sweep of `make sweep` at tt over them, and the model's phase-noise
+estimate against offset at tt. It reads the model bench's runs of the last `signoff run`
+(build/signoff/vco/spec/model) and build/sweep. Run it after `make signoff` and `make sweep`; it
+needs matplotlib, which CI does not install because CI does not draw plots."""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+root = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(root / "benches"))
+import sweep  # noqa: E402
+
+models = root / "build" / "signoff" / "vco" / "spec" / "model"
+
+
+def read_curves(path):
+    tuning, noise = {}, []
+    section = None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields in (["code", "control", "f_hz"], ["offset_hz", "pn_dbc"]):
+            section = fields[0]
+            continue
+        if section == "code":
+            tuning.setdefault(int(fields[0]), []).append((float(fields[1]), float(fields[2])))
+        elif section == "offset_hz":
+            noise.append((float(fields[0]), float(fields[1])))
+    return tuning, noise
+
+
+tuning, _ = read_curves(next(models.glob("tt_qcoil_6*")) / "model_curves.txt")
+figure, axis = plt.subplots(figsize=(5.5, 4.0))
+for code, points in tuning.items():
+    controls, frequencies = zip(*points)
+    axis.plot(controls, [f / 1e9 for f in frequencies], color="0.6" if code not in (0, 7, 8, 15) else "tab:blue",
+              linewidth=0.8)
+for path in sorted((root / "build" / "sweep" / "tt").glob("spec/sweep/*/sweep.txt")):
+    points = sweep.read_sweep(str(path))
+    controls, frequencies = zip(*points)
+    axis.plot(controls, [f / 1e9 for f in frequencies], "o", color="tab:red", markersize=3)
+axis.axhspan(2.35, 2.55, color="0.93", zorder=0)
+axis.set_xlabel("VCTRL, V", fontsize=8)
+axis.set_ylabel("frequency, GHz", fontsize=8)
+axis.tick_params(labelsize=8)
+axis.set_title("Tuning at tt, coil Q 6: model, codes 0 to 15 (lines, codes 0, 7, 8, 15 in blue),\n"
+               "transistor sweep of codes 0, 7, 8, 15 (dots); grey band: 2.35 to 2.55 GHz", fontsize=8)
+figure.tight_layout()
+figure.savefig(root / "doc" / "plots" / "tuning.png", dpi=100)
+
+figure, axis = plt.subplots(figsize=(5.0, 3.5))
+for quality, colour in ((6, "tab:red"), (8, "tab:blue")):
+    _, noise = read_curves(next(models.glob(f"tt_qcoil_{quality}*")) / "model_curves.txt")
+    offsets, values = zip(*noise)
+    axis.semilogx(offsets, values, "o-", color=colour, label=f"coil Q {quality}", markersize=4)
+axis.axhline(-108, color="0.5", linestyle="--", linewidth=0.8)
+axis.set_xlabel("offset from the carrier, Hz", fontsize=8)
+axis.set_ylabel("phase noise, dBc/Hz", fontsize=8)
+axis.tick_params(labelsize=8)
+axis.legend(fontsize=8)
+axis.set_title("Phase noise at tt, 2.44 GHz, estimated from .noise\n(dashed: the -108 dBc/Hz limit at 1 MHz)", fontsize=8)
+figure.tight_layout()
+figure.savefig(root / "doc" / "plots" / "phase_noise.png", dpi=100)
+print("wrote doc/plots/tuning.png and doc/plots/phase_noise.png")

@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from scipy.optimize import brentq
+
+import tank
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+
+CARRIER = 2.44e9
+OFFSET = 1e6
+OFFSETS = (1e4, 1e5, 1e6, 1e7)
+CONTROL_RANGE = (0.2, 1.6)
+MID_CONTROL = 0.9
+
+# the grid reaches past the control's range by the varactor gate's largest swing
+GRID_START = -0.3
+GRID_STEP = 0.05
+GRID_POINTS = 49
+
+# the core's gate bias settles within 60 ns of a drive; ten cycles are then read
+SETTLE = 60e-9
+SWING_CYCLES = 10
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise BenchError(f"{name} is not set; the model runs under signoff")
+    return value
+
+
+def inline_includes(path):
+    # a fixture's own includes, made absolute, so that the deck runs from its folder
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            line = f".include {ROOT / match.group(1)}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, body, extra=()):
+    """Runs one deck with the corner's header and the configured netlists; returns its log."""
+    folder = pathlib.Path(folder)
+    left = re.search(r"@[A-Z_]+@", body)
+    if left:
+        raise BenchError(f"{name}.sp: {left.group(0)} was left unfilled")
+    title, _, rest = body.partition("\n")
+    deck = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    deck += [f".include {path}" for path in extra]
+    deck.append(rest)
+    (folder / f"{name}.sp").write_text("\n".join(deck))
+    for stale in folder.glob(f"{name}.txt"):
+        stale.unlink()
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+    for line in text.splitlines():
+        if line.startswith("Error") or "aborted" in line:
+            raise BenchError(f"{name}.sp: {line.strip()}")
+    return text
+
+
+def read_records(path, expected):
+    """Rows of a result file by their first word, each with its numbers; every kind must be there."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0]
+        if kind not in expected:
+            raise BenchError(f"{path}: line {number} starts with '{kind}'")
+        if len(words) != expected[kind] + 1:
+            raise BenchError(f"{path}: line {number} holds {len(words) - 1} values, not {expected[kind]}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"{path}: line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}: line {number} holds a value that is not finite")
+        records.setdefault(kind, []).append(values)
+    missing = [kind for kind in expected if kind not in records]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)} line")
+    return records
+
+
+def figure(text, name):
+    match = re.search(rf"^{name} = ({NUMBER})\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no {name} in the output")
+    return float(match.group(1))
+
+
+def swing_capacitance(path, frequency):
+    """Differential capacitance from the fundamental of a driven swing and its current."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    try:
+        data = tank.np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise BenchError(f"{path} holds a line that is not three numbers") from None
+    if data.shape[1] != 3 or len(data) < 100:
+        raise BenchError(f"{path} does not hold a run of time, voltage and current")
+    time, voltage, current = data.T
+    return tank.fundamental_capacitance(time, voltage, current, frequency)
+
+
+def by_offset(rows, what):
+    """A noise density at each of the offsets, from rows of offset and density."""
+    found = {}
+    for offset, density in rows:
+        match = [wanted for wanted in OFFSETS if abs(offset / wanted - 1) < 1e-6]
+        if match:
+            found[match[0]] = density
+    missing = [offset for offset in OFFSETS if offset not in found]
+    if missing:
+        raise BenchError(f"{what} lacks the offsets {', '.join(f'{offset:g}' for offset in missing)} Hz")
+    return found
+
+
+class Tuning:
+    """Small-signal capacitance, loss and gate coupling of the tuning network over code and control."""
+
+    def __init__(self, rows):
+        self.curves = {}
+        for code, control, capacitance, conductance, ratio in rows:
+            self.curves.setdefault(int(round(code)), []).append((control, capacitance, conductance, ratio))
+        if sorted(self.curves) != list(range(16)):
+            raise BenchError("the tuning grid does not hold every code")
+        for code, points in self.curves.items():
+            points.sort()
+            if len(points) != GRID_POINTS:
+                raise BenchError(f"code {code} has {len(points)} points, not {GRID_POINTS}")
+
+    def column(self, code, index):
+        return [point[index] for point in self.curves[code]]
+
+    def at(self, code, control, index):
+        controls = self.column(code, 0)
+        values = self.column(code, index)
+        return float(tank.np.interp(control, controls, values))
+
+    def capacitance(self, code, control, peak):
+        # the gate swings by the coupling's share of half the differential peak
+        gate = self.at(code, control, 3) * peak / 2
+        return tank.swing_average(self.column(code, 0), self.column(code, 1), control, gate)
+
+    def conductance(self, code, control):
+        return self.at(code, control, 2)
+
+
+def main(arguments):
+    bands_only = "--bands" in arguments
+    unknown = [argument for argument in arguments if argument != "--bands"]
+    if unknown:
+        raise BenchError(f"unknown arguments {' '.join(unknown)}; only --bands, the overlap without noise or transients")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    supply = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    qcoil = float(environment("SIGNOFF_QCOIL"))
+
+    # tuning network over code and control
+    body = (DECKS / "tune.sp").read_text()
+    for key, value in (("@POINTS@", GRID_POINTS), ("@START@", GRID_START), ("@STEP@", GRID_STEP), ("@FREQUENCY@", CARRIER)):
+        body = body.replace(key, str(value))
+    run_deck(folder, "tune", body)
+    tuning = Tuning(read_records(folder / "tune.txt", {"tune": 5})["tune"])
+
+    # the loop's set point, from the detector's own known-answer deck
+    body = "\n".join(line for line in (ROOT / "benches" / "detector.sp").read_text().splitlines()
+                     if not re.match(r"\.include\s+spice/", line, re.IGNORECASE))
+    run_deck(folder, "detector", body)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "detector.py"), "detector.txt", "--temp", str(temperature)],
+                          cwd=folder, capture_output=True, text=True)
+    if post.returncode != 0:
+        raise BenchError(f"detector: {post.stderr.strip()}")
+    set_point = figure(post.stdout, "balance_amplitude_v")
+
+    # operating point near the carrier, first with the fixed part left out
+    coil_loss = tank.coil_admittance(CARRIER, qcoil).real
+    code = min(range(16), key=lambda c: abs(tank.oscillation_frequency(tuning.capacitance(c, MID_CONTROL, set_point), qcoil) - CARRIER))
+    resistance = 1 / (coil_loss + tuning.conductance(code, MID_CONTROL))
+
+    # tail: the largest current it gives, and its noise at the current the set point needs
+    body = (DECKS / "tail_noise.sp").read_text()
+    for key, value in (("@SUPPLY@", supply), ("@CURRENT@", tank.tail_current(set_point, resistance)),
+                       ("@DOUBLE@", 2 * CARRIER)):
+        body = body.replace(key, str(value))
+    run_deck(folder, "tail_noise", body)
+    records = read_records(folder / "tail_noise.txt",
+                           {"tail_largest": 1, "tail_current": 1, "tail_noise_offset": 2, "tail_noise_double": 1})
+    largest = records["tail_largest"][0][0]
+    peak = tank.amplitude(set_point, largest, resistance)
+    current = records["tail_current"][0][0]
+    tail_offsets = by_offset(records["tail_noise_offset"], "the tail's noise")
+    tail_double = records["tail_noise_double"][0][0]
+
+    # fixed part: core, loop and buffer at that current and 10% either side, driven by the swing, so
+    # that the core's devices count as they conduct over the cycle
+    currents = [current * scale for scale in (0.9, 1.0, 1.1)]
+    body = (DECKS / "fixed_swing.sp").read_text()
+    for key, value in (("@CURRENTS@", " ".join(f"{value:.6g}" for value in currents)), ("@FREQUENCY@", CARRIER),
+                       ("@SETTLE_END@", f"{SETTLE + SWING_CYCLES / CARRIER:.6g}"), ("@SETTLE@", SETTLE)):
+        body = body.replace(key, str(value))
+    body = body.replace("@PEAK@", f"{peak:.6g}")
+    run_deck(folder, "fixed_swing", body, extra=[ROOT / "spice" / "divider_load.spice"])
+    fixed = [(value, swing_capacitance(folder / f"swing_{value:.6g}.txt", CARRIER)) for value in currents]
+    fixed_capacitance = fixed[1][1]
+    capacitance_per_amp = (fixed[2][1] - fixed[0][1]) / (fixed[2][0] - fixed[0][0])
+
+    def frequency(code, control, extra=0.0):
+        return tank.oscillation_frequency(tuning.capacitance(code, control, peak) + fixed_capacitance + extra, qcoil)
+
+    bands = {c: (lambda control, c=c: frequency(c, control)) for c in range(16)}
+    for code, control in ((15, 0.2), (15, 1.6), (0, 1.6), (0, 0.2)):
+        print(f"model: code {code} at {control:g} V: {frequency(code, control) / 1e9:.4f} GHz")
+    overlap = tank.overlap_percent(bands, *CONTROL_RANGE, MID_CONTROL)
+    print(f"model: least overlap over codes 0 to 15, peak {peak:.3f} V, fixed part {fixed_capacitance * 1e15:.1f} fF")
+    if bands_only:
+        print(f"overlap_pct = {overlap:.6g}")
+        print(f"amplitude_v = {peak:.6g}")
+        return
+
+    # operating point at the carrier
+    code = min(range(16), key=lambda c: abs(frequency(c, MID_CONTROL) - CARRIER))
+    low, high = (frequency(code, control) - CARRIER for control in CONTROL_RANGE)
+    control = brentq(lambda v: frequency(code, v) - CARRIER, *CONTROL_RANGE) if low < 0 < high else MID_CONTROL
+    carrier = frequency(code, control)
+    capacitance = tuning.capacitance(code, control, peak) + fixed_capacitance
+    step = 0.02
+    kvco = (frequency(code, min(control + step, CONTROL_RANGE[1])) - frequency(code, max(control - step, CONTROL_RANGE[0]))) \
+        / (min(control + step, CONTROL_RANGE[1]) - max(control - step, CONTROL_RANGE[0]))
+    kcurrent = (tank.oscillation_frequency(capacitance + capacitance_per_amp * current * 0.01, qcoil) - carrier) / (current * 0.01)
+
+    # core, loop and buffer's noise at the operating current, small signal at their bias
+    body = (DECKS / "fixed.sp").read_text()
+    body = body.replace("@CURRENTS@", f"{current:.6g}").replace("@FREQUENCY@", str(CARRIER))
+    run_deck(folder, "fixed", body, extra=[ROOT / "spice" / "divider_load.spice"])
+    records = read_records(folder / "fixed.txt", {"fixed": 4, "fixed_noise": 2})
+    fixed_noise = records["fixed_noise"][0][1] * records["fixed"][0][3] ** 2
+
+    # tuning network's noise at that point
+    body = (DECKS / "tune_noise.sp").read_text()
+    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
+    body = body.replace("@FREQUENCY@", str(CARRIER))
+    run_deck(folder, "tune_noise", body)
+    records = read_records(folder / "tune_noise.txt", {"tune_tank_y": 1, "tune_tank_noise": 1, "gate_noise": 2})
+    tune_noise = records["tune_tank_noise"][0][0] * records["tune_tank_y"][0][0] ** 2
+    gate_noises = by_offset(records["gate_noise"], "the varactor gate's noise")
+
+    # white noise across the tank, the tail's noise at twice the carrier commutated by the core
+    terms = {
+        "coil": tank.thermal_current(tank.coil_admittance(carrier, qcoil).real, temperature),
+        "tuning network": tune_noise,
+        "core, loop and buffer": fixed_noise,
+        "tail at twice the carrier": (2 / math.pi) ** 2 * tail_double,
+    }
+
+    def frequency_terms(offset):
+        return {
+            "varactor feeds through kvco": kvco ** 2 * gate_noises[offset] / 2,
+            "tail near the carrier through its frequency sensitivity": kcurrent ** 2 * tail_offsets[offset],
+        }
+
+    slope = tank.susceptance_slope(carrier, capacitance, qcoil)
+    spectrum = {offset: tank.phase_noise(offset, peak, slope, sum(terms.values()), frequency_terms(offset).values())
+                for offset in OFFSETS}
+    noise = spectrum[OFFSET]
+    for name, value in terms.items():
+        print(f"model: {name}: {value:.3g} A^2/Hz, alone {tank.phase_noise(OFFSET, peak, slope, value, []):.1f} dBc/Hz")
+    for name, value in frequency_terms(OFFSET).items():
+        print(f"model: {name}: {value:.3g} Hz^2/Hz, alone {10 * math.log10(value / (2 * OFFSET ** 2)):.1f} dBc/Hz")
+    print(f"model: code {code} at {control:.3f} V, {carrier / 1e9:.4f} GHz, kvco {kvco / 1e6:.1f} MHz/V, "
+          f"{kcurrent * 1e-3 / 1e6:.3f} MHz/mA of tail")
+
+    # curves for the datasheet's plots
+    with open(folder / "model_curves.txt", "w") as curves:
+        curves.write("code control f_hz\n")
+        for c in range(16):
+            for step_index in range(15):
+                v = round(CONTROL_RANGE[0] + 0.1 * step_index, 1)
+                curves.write(f"{c} {v:.1f} {frequency(c, v):.6e}\n")
+        curves.write("offset_hz pn_dbc\n")
+        for offset, value in spectrum.items():
+            curves.write(f"{offset:.0e} {value:.2f}\n")
+
+    # against the whole circuit's transients at the same corner and q
+    body = (DECKS / "transient.sp").read_text()
+    body = body.replace("@QCOIL@", f"{qcoil:g}").replace("@FIXTURE@", inline_includes(ROOT / "benches" / "fixture.spice"))
+    body = body.replace("@BITS@", (ROOT / "benches" / "bits.spice").read_text())
+    body = body.replace("@CONTROL@", (ROOT / "benches" / "control.spice").read_text())
+    run_deck(folder, "transient", body)
+    rows = read_records(folder / "transient.txt", {"transient": 3})["transient"]
+    if len(rows) != 4:
+        raise BenchError(f"{4 - len(rows)} transient cases did not oscillate through 20 cycles")
+    errors = []
+    for code, control, measured in rows:
+        modelled = frequency(int(round(code)), control)
+        errors.append(100 * abs(modelled / measured - 1))
+        print(f"model: code {int(round(code))} at {control:g} V: {modelled / 1e9:.4f} GHz against {measured / 1e9:.4f} GHz")
+
+    print(f"overlap_pct = {overlap:.6g}")
+    print(f"pn_dbc = {noise:.6g}")
+    print(f"f_err_pct = {max(errors):.6g}")
+    print(f"amplitude_v = {peak:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,159 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import bench  # noqa: E402
+import tank  # noqa: E402
+
+
+def ideal_inductor(inductance):
+    return lambda frequency, qcoil: 1 / (1j * 2 * math.pi * frequency * inductance)
+
+
+def test_lc_frequency():
+    f = tank.oscillation_frequency(2e-12, 6, coil=ideal_inductor(2e-9))
+    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(2e-9 * 2e-12)), rel=1e-6)
+
+
+def test_susceptance_slope_of_lc_is_twice_c():
+    f = tank.oscillation_frequency(2e-12, 6, coil=ideal_inductor(2e-9))
+    assert tank.susceptance_slope(f, 2e-12, 6, coil=ideal_inductor(2e-9)) == pytest.approx(4e-12, rel=1e-4)
+
+
+def test_coil_frequency_falls_with_capacitance():
+    assert tank.oscillation_frequency(2.2e-12, 6) < tank.oscillation_frequency(2.0e-12, 6)
+
+
+def test_swing_average_of_a_step():
+    # a step at 0 V seen from half the swing's amplitude above it: (2/pi)(pi/3 + sin(2pi/3)/4) of the way up
+    controls = [-1.0, -1e-6, 1e-6, 1.0]
+    low, high = 1.0, 2.0
+    share = 2 / math.pi * (math.pi / 3 + math.sin(2 * math.pi / 3) / 4)
+    value = tank.swing_average(controls, [low, low, high, high], 0.2, 0.4, points=2000)
+    assert value == pytest.approx(low + share * (high - low), rel=1e-3)
+    # and from below, the other share
+    value = tank.swing_average(controls, [low, low, high, high], -0.2, 0.4, points=2000)
+    assert value == pytest.approx(low + (1 - share) * (high - low), rel=1e-3)
+
+
+def test_swing_average_keeps_a_line():
+    assert tank.swing_average([0, 2], [1.0, 3.0], 1.0, 0.5) == pytest.approx(2.0)
+    assert tank.swing_average([0, 2], [1.0, 3.0], 1.0, 0.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("controls, capacitances, control, swing", [
+    ([0, 1], [1.0, 2.0], 0.5, 0.6),
+    ([1, 0], [1.0, 2.0], 0.5, 0.1),
+    ([0], [1.0], 0.0, 0.0),
+    ([0, 1], [1.0], 0.5, 0.1),
+    ([0, 1], [1.0, 2.0], 0.5, -0.1),
+])
+def test_swing_average_refuses_bad_input(controls, capacitances, control, swing):
+    with pytest.raises(ValueError):
+        tank.swing_average(controls, capacitances, control, swing)
+
+
+def linear_bands(steps, slope):
+    bands = {}
+    top = 3.0e9
+    for code, step in enumerate(steps + [0]):
+        bands[code] = lambda control, top=top: top + slope * control
+        top -= step
+    return bands
+
+
+def test_overlap_known_answer():
+    # range 15 MHz over 1.4 V against a 10 MHz step leaves half a step of overlap
+    bands = linear_bands([10e6, 10e6], 15e6 / 1.4)
+    assert tank.overlap_percent(bands, 0.2, 1.6, 0.9) == pytest.approx(50.0)
+
+
+def test_overlap_picks_the_worst_step_in_either_order():
+    slope = 15e6 / 1.4
+    first = tank.overlap_percent(linear_bands([10e6, 12e6], slope), 0.2, 1.6, 0.9)
+    second = tank.overlap_percent(linear_bands([12e6, 10e6], slope), 0.2, 1.6, 0.9)
+    assert first == pytest.approx(25.0) and second == pytest.approx(25.0)
+
+
+def test_overlap_refuses_codes_that_do_not_step_down():
+    with pytest.raises(ValueError):
+        tank.overlap_percent(linear_bands([10e6, -1e6], 1e7), 0.2, 1.6, 0.9)
+    with pytest.raises(ValueError):
+        tank.overlap_percent({0: lambda c: 1.0, 2: lambda c: 0.5}, 0.2, 1.6, 0.9)
+
+
+def test_phase_noise_of_the_tank_alone():
+    # 155 ohm, 0.8 V, 2 nH at 2.44 GHz: 2kT/P (f0/2QdF)^2, about -126.3 dBc/Hz
+    capacitance = 1 / ((2 * math.pi * 2.44e9) ** 2 * 2e-9)
+    noise = tank.thermal_current(1 / 155, 27)
+    value = tank.phase_noise(1e6, 0.8, 2 * capacitance, noise, [])
+    power = 0.8 ** 2 / (2 * 155)
+    quality = 155 * 2 * math.pi * 2.44e9 * capacitance
+    expected = 10 * math.log10(2 * tank.boltzmann * 300.15 / power * (2.44e9 / (2 * quality * 1e6)) ** 2)
+    assert value == pytest.approx(expected, abs=0.01)
+    assert value == pytest.approx(-126.3, abs=0.2)
+
+
+def test_phase_noise_of_a_frequency_noise():
+    # 2 Hz^2/Hz at 1 MHz: S_f / (2 df^2) = 1e-12, -120 dBc/Hz
+    assert tank.phase_noise(1e6, 0.8, 4e-12, 0.0, [2.0]) == pytest.approx(-120.0, abs=1e-9)
+
+
+def test_amplitude_and_tail_current():
+    assert tank.amplitude(0.8, 10e-3, 155) == 0.8
+    assert tank.amplitude(0.8, 1e-3, 155) == pytest.approx(4 / math.pi * 1e-3 * 155)
+    assert tank.tail_current(tank.amplitude(0.8, 1e-3, 155), 155) == pytest.approx(1e-3)
+    with pytest.raises(ValueError):
+        tank.amplitude(0.8, 0, 155)
+
+
+def test_records_read_and_refused(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("tune 0 0.2 1e-12 1e-4 0.8\nfixed_noise 4e-3 2e-18\n")
+    records = bench.read_records(good, {"tune": 5, "fixed_noise": 2})
+    assert records["tune"][0][2] == 1e-12
+    for text in ("tune 0 0.2 1e-12 1e-4\n", "tune 0 0.2 x 1e-4 0.8\n", "other 1\n", "tune 0 0.2 nan 1 1\n", ""):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(bench.BenchError):
+            bench.read_records(bad, {"tune": 5})
+    with pytest.raises(bench.BenchError):
+        bench.read_records(tmp_path / "missing.txt", {"tune": 5})
+
+
+def test_figure_refuses_a_missing_line():
+    assert bench.figure("balance_amplitude_v = 0.81\n", "balance_amplitude_v") == 0.81
+    with pytest.raises(bench.BenchError):
+        bench.figure("balance_amplitude_v = nan\n", "balance_amplitude_v")
+
+
+def test_fundamental_capacitance_of_a_lossy_capacitor():
+    frequency = 2.44e9
+    time = np.linspace(0, 10 / frequency, 2001)
+    omega = 2 * math.pi * frequency
+    voltage = 0.8 * np.sin(omega * time)
+    # 300 fF with 5 mS of negative conductance and a third harmonic that the fundamental ignores
+    current = 300e-15 * 0.8 * omega * np.cos(omega * time) - 5e-3 * voltage + 1e-3 * np.sin(3 * omega * time)
+    assert tank.fundamental_capacitance(time, voltage, current, frequency) == pytest.approx(300e-15, rel=1e-3)
+    assert tank.fundamental_capacitance(time, voltage, -current, frequency) == pytest.approx(-300e-15, rel=1e-3)
+
+
+def test_fundamental_capacitance_refuses_a_part_cycle():
+    frequency = 2.44e9
+    time = np.linspace(0, 9.5 / frequency, 2001)
+    with pytest.raises(ValueError):
+        tank.fundamental_capacitance(time, np.sin(time), np.cos(time), frequency)
+
+
+def test_swing_capacitance_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "swing.txt"
+    path.write_text("0 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.swing_capacitance(path, 2.44e9)
+    with pytest.raises(bench.BenchError):
+        bench.swing_capacitance(tmp_path / "none.txt", 2.44e9)

@@ -36,8 +36,10 @@ lists both with their layouts, and every whole-circuit bench simulates the
 netlists that Magic extracts from them (capacitance only), with the tail,
 loop and buffer as schematics. The extracted column is one whole `make
 signoff` of this revision. The schematic column comes from `signoff sim
-signoff/vco.toml BENCH --schematic --samples 0` of each whole-circuit bench
-on the same revision, outside CI. The schematic no longer carries the tank's
+signoff/vco.toml BENCH --schematic --samples 0` of each whole-circuit bench,
+outside CI, with 8 ps steps throughout and before `top` took the control
+logic, so its `top` rows were not rerun; the model and the logic have no
+schematic column. The schematic no longer carries the tank's
 estimated wire loads, which the layout replaced, and the extracted tank is
 about 0.3 pF heavier (tank buses, switch strips and the core's wiring), so
 the schematic's band sits about 7% high. The padding was sized for the
@@ -51,16 +53,21 @@ and coil Q 6 and 8.
 | f_low | at most 2.35 GHz | 2.422 GHz, ff_hot, Q 8 (missed) | 2.303 GHz, ff_hot, Q 8 | met, extracted |
 | f_high | at least 2.55 GHz | 2.975 GHz, ss_cold, Q 6 | 2.700 GHz, ss_cold, Q 6 | met, extracted |
 | amplitude | 0.64 to 0.96 V | 0.757 to 0.791 V | 0.760 to 0.795 V | met, extracted |
-| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.763 to 0.795 V | met, extracted |
+| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | not run | 0.762 to 0.794 V | met, extracted |
 | startup_time | at most 200 ns | 84.6 ns, ss_cold, Q 6 | 87.5 ns, ss_cold, Q 6 | met, extracted |
-| startup_overshoot | at most 15% | 4.6%, ss_cold, Q 8 | 0.32%, ss_cold, Q 6 | met, extracted |
+| startup_overshoot | at most 15% | 4.6%, ss_cold, Q 8 | 0.39%, ss_cold, Q 6 | met, extracted |
 | power | at most 20 mW | 8.17 mW, tt, Q 6 | 8.62 mW, tt, Q 6 | met, extracted |
-| function_typical | 2.35 to 2.55 GHz | 2.555 to 2.569 GHz (missed) | 2.396 to 2.410 GHz | met, extracted |
-| function | at least 0.3 V | 0.505 V, ss_cold, Q 6 | 0.509 V, ss_cold, Q 8 | met, extracted |
+| function_typical | 2.35 to 2.55 GHz | not rerun | 2.387 to 2.401 GHz | met, extracted |
+| function | at least 0.3 V | not rerun | 0.509 V, ss_cold, Q 8 | met, extracted |
 | alc_stability | at most 15% | 0% | 0% | met, extracted |
 | pushing (stretch) | at most 40 MHz/V | 31.6 MHz/V | 26.1 MHz/V | met, extracted |
-| code_overlap, phase_noise, model_agreement | | not measured | not measured | pending, model not built |
-| logic_bench, logic_reset, flow_drc, flow_setup, flow_hold | | not measured | not measured | pending, vco_ctrl not built |
+| code_overlap | at least 20% | | 116%, ss_cold, Q 6 (model) | met, model |
+| phase_noise (tt) | at most -108 dBc/Hz | | -113.9 dBc/Hz, Q 6 (model, estimate) | met, model |
+| phase_noise_stretch (tt) | at most -115 dBc/Hz | | -113.9 dBc/Hz, Q 6 (model, estimate) | missed, stretch |
+| model_agreement | at most 1% | | 0.69%, ff_hot, Q 8 | met, model against extracted |
+| logic_bench, logic_reset | 0 and 0 | | 0 and 0 (Icarus) | met |
+| flow_drc | 0 | | 0 | met, OpenROAD |
+| flow_setup, flow_hold | at least 0 ns | | 13.34 ns (ss, 1.60 V, -40 C), 0.104 ns (ff, 1.95 V, -40 C) | met, OpenSTA |
 
 The loss step of `alc_stability` (about 1.5 kOhm switched across the tank)
 moved the swing by about 7% in one run at tt, Q 6, outside CI (an earlier
@@ -73,10 +80,12 @@ drawn block (detector, reference, bias) have one figure.
 
 | Row | Limit | Schematic, worst | Extracted, worst | Status |
 |---|---|---|---|---|
-| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.045%, ff_hot, Q 6 | 0.032%, ff_hot, Q 6 | met |
+| frequency_settling (250 ns against 1 us) | at most 0.1% | not rerun | 0.030%, ff_hot, Q 6 | met |
 | stress_swing | at most 1.95 V | 1.916 V, ff_hot, Q 8 | 1.904 V, ff_hot, Q 8 | met |
 | stress_static | at most 1.0 of the supply | 0.975, ss_cold, Q 6 | 0.975, ss_cold, Q 6 | met |
 | standby_current (tt) | at most 100 uA | 88.9 uA | 88.9 uA | met |
+| logic_reset_code, logic_load_code (top) | 8, then 7 | not rerun | 8, then 7 at every corner | met |
+| logic_load_step (top, read 400 ns after the load) | 0.5 to 2.5% | not rerun | 1.32 to 1.44% | met |
 | tuning_monotonic | at least 0 fF | | 1.49 fF, tt | met |
 | tuning_range_low, tuning_range_high | at least 1.2 code steps | | 2.13 and 2.13, ss_cold | met |
 | varactor_range | at least 1.6 LSB | | 2.28 LSB, ss_cold | met |
@@ -112,9 +121,9 @@ the same `make signoff` every row there is met except one:
 
 | Row | Limit | Worst at the crossings |
 |---|---|---|
-| amplitude | 0.64 to 0.96 V | 0.723 to 0.809 V |
-| startup_time | at most 200 ns | 111.6 ns, ff_res_high_hot, Q 6 |
-| startup_overshoot | at most 15% | 12.7%, ff_res_low_cold, Q 8 |
+| amplitude | 0.64 to 0.96 V | 0.723 to 0.808 V |
+| startup_time | at most 200 ns | 111.0 ns, ff_res_high_hot, Q 6 |
+| startup_overshoot | at most 15% | 12.9%, ff_res_low_cold, Q 8 |
 | detector_balance | 0.72 to 0.88 V | 0.805 to 0.809 V |
 | tuning_monotonic | at least 0 fF | 0.74 fF, ff_res_high_hot |
 | tuning_range_low, tuning_range_high | at least 1.2 code steps | 1.74, ff_res_low_cold |
@@ -161,6 +170,39 @@ shows LVS catching it.
 
 ![Core layout](doc/plots/vco_core_layout.png) ![Tuning network layout](doc/plots/vco_tune_layout.png)
 
+## Model and control logic
+
+The model (`model/tank.py`, run by `model/bench.py` as the `model` bench)
+finds the oscillation frequency where the coil's admittance, from
+`model/coil.py`, cancels the circuit's capacitance. The tuning network's
+capacitance and loss come from AC runs of its extracted netlist over all 16
+codes and the control, averaged over the varactor gate's swing; the core,
+loop and buffer come from a short run that drives them with the swing at
+the operating tail current. The amplitude is the loop's set point (the
+detector's known-answer deck) unless the tail runs out. Phase noise is an
+estimate from `.noise` of each block at its bias point, and
+`doc/datasheet.rst` lists its terms. The bench holds the model against four
+whole-circuit transients of its own at codes 0 and 15.
+
+`vco_ctrl` (`rtl/vco_ctrl.sv`) is one 4-bit register, loaded on `load` at
+the rising edge of `clk`, reset to code 8 by `reset_n`. Two Icarus benches
+check it against a reference model and with the clock stopped
+(`benches/rtl.py`), and `flow/` runs the kit's stock OpenROAD flow to a
+routed block and times it with OpenSTA one corner at a time
+(`benches/flow.py`). `flow/ctrl_spice.py` writes the synthesised cells as a
+transistor netlist, which the `top` bench uses to load code 7 over code 8
+during its run. Two planted faults come with them:
+`tests/faults/ctrl_reset_code.patch` (reset to code 0, caught by
+logic_bench) and `tests/faults/varactor_row_left_out.patch` (a varactor row
+left out of the drawn tuning network, caught by the model's code overlap at
+tt, Q 6, through `tests/faults/model_overlap.sh`).
+
+The model holds the transistors' frequency at codes 0 and 15 within 0.69%,
+but its tuning range over the control is about 20% wider than the
+transistors' sweep (`doc/sweep.rst`): at codes 7 and 8 it reads an overlap
+of 117 to 171% of a code step where the sweep gives 83 to 133%, both well
+above the 20% the specification asks for.
+
 ## Commands
 
 | Command | What it does |
@@ -170,6 +212,9 @@ shows LVS catching it.
 | `make BENCH` | one bench at tt, for example `make startup` |
 | `make coil-netlist` | types `spice/coil.spice` out from `model/coil_netlist.py` |
 | `make layout` | draws the core and the tuning network into `build/gds/` |
+| `make ctrl-netlist` | synthesises `vco_ctrl` with the stock flow and writes its cells as a transistor netlist, `build/ctrl/vco_ctrl.spice` |
+| `make rtl`, `make flow`, `make model` | the logic's Icarus benches, its routed block, and the model, each at tt |
+| `make sweep` | VCTRL in 0.1 V steps at codes 0, 7, 8 and 15 on the extracted transistors at three corners and at ff, 1.62 V, 125 C, written to `doc/sweep.rst` |
 | `make montecarlo` | 100 detector samples at each locked corner and 20 start-ups at tt, Q 6, written to `doc/montecarlo.rst` |
 
 `make test` is the test command, and `.ci/run` calls it. The project needs
@@ -177,8 +222,10 @@ the `signoff` command, which runs the benches at each corner and holds each
 figure to its row. Only SIGNOFF PASS, its last line, is signed off. While
 anything stands in `signoff/pending` the last line is SIGNOFF OPEN.
 
-The other tools are ngspice (45), Magic, netgen, make, patch, and python3
-with numpy, scipy, pytest and the klayout module. The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+The other tools are ngspice (45), Magic, netgen, Icarus Verilog, Yosys,
+OpenROAD with the stock flow under `$FLOW_HOME` (default `/opt/orfs/flow`),
+OpenSTA, make, patch, and python3 with numpy, scipy, pytest and the klayout
+module. The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Pins of vco_top
 
@@ -210,12 +257,18 @@ substrate branches are not scaled.
 The oscillation period is about 0.41 ns. Whole-circuit transients use a
 largest step of 8 ps, about 50 points a cycle; against 4 ps this reads the
 frequency about 0.1% low (one run of `freq`'s code 0 case at tt, extracted),
-the same for every case, which the frequency rows' margins take.
+the same for every case, which the frequency rows' margins take. To keep CI
+near its CPU budget, `startup` uses 12 ps, which samples each cycle's peak
+within 0.4%, and `top` uses 16 ps, which reads its frequency at tt, Q 6
+0.36% below an 8 ps run of the same bench outside CI (2.387 against
+2.396 GHz), with the settling and the code step nearly unchanged, since every
+reading of a run shares the offset.
 
 | Bench | Length |
 |---|---|
 | startup | 250 ns from enable, two cases, final value over the last 20% |
-| top | 1 us from enable; 50 cycles read from 251 ns and from 975 ns |
+| top | 1.425 us from enable; 50 cycles read from 251 ns and from 975 ns, code 7 loaded at 1 us and 40 cycles read from 1.4 us |
+| model | the tuning network's AC over 16 codes and 49 controls, the fixed part driven for 64 ns at three currents, then codes 0 and 15 at both control ends from enable for 262 ns, 20 cycles read from 251 ns |
 | power | 200 ns |
 | freq | 282 ns a case, 50 cycles read from 251 ns, four cases (codes 15 and 0, both control ends) |
 | push | 156 ns a case, 50 cycles after 130 ns |
@@ -224,16 +277,18 @@ the same for every case, which the frequency rows' margins take.
 | detector | an operating point and two driven swings of 210 cycles |
 
 In the `make signoff` of this revision on 8 cores, the four configurations
-took 1306 s of wall time and 153 CPU-minutes in all. `signoff/vco.toml` took
-1134 s and 137 CPU-minutes, with its longest single run 317 s (`freq`,
-ss_cold, Q 8); `signoff/crossings.toml` took 155 s; the core's and the tuning
+took 1525 s of wall time and 177 CPU-minutes in all. `signoff/vco.toml` took
+1389 s and 164 CPU-minutes, with its longest single run 396 s (`top`,
+ff_hot, Q 8); `signoff/crossings.toml` took 121 s; the core's and the tuning
 network's own configurations took 7 s each. `make test` prints these
 figures for each configuration. `signoff/blocks.toml` holds the undrawn
 blocks and the benches that the whole circuit and the crossings share.
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP as its integrator sees it, with the figures of the last `make signoff`.
 - `doc/design_review.rst`: the design review's findings and the run that covers each.
 - `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
 - `doc/montecarlo.rst`: the figures of the last `make montecarlo`.
+- `doc/sweep.rst`: the transistors' tuning sweep of the last `make sweep`.
 - `signoff/pending`: every row, cell and fault not met or not built yet.
