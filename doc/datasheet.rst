@@ -190,9 +190,11 @@ tuning network) unless the source says otherwise.
 Tuning plan
 -----------
 
-The tank's differential capacitance runs from about 1.5 pF (code 0) to
-2.2 pF (code 15) with the coil's 2.01 nH. The bank's step is about 55 fF
-differential, and twelve 10/0.5 um varactor devices a side give 2.3 to 2.8
+At tt the tuning network presents 1.28 pF (code 0, 1.6 V) to 2.19 pF
+(code 15, 0.2 V) of differential capacitance (``tune`` bench of
+``signoff/vco_tune.toml``, extracted), the core, loop and buffer add about
+0.32 pF in oscillation (the model), and the coil is 2.01 nH. The bank's
+step is 52 fF at tt, 45 fF at ff_hot and 61 fF at ss_cold, and twelve 10/0.5 um varactor devices a side give 2.3 to 2.8
 code steps of small-signal range at the locked corners and at least 1.71 at
 the crossings. At tt the carrier of 2.44 GHz falls on code 7 near 0.9 V of
 control. The model's adjacent bands overlap by at least 116% of a code step
