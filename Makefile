@@ -7,17 +7,27 @@ CONFIG = signoff/vco.toml
 # whole circuit at the typical corner, printing its figures
 all: top
 
-top startup freq power push alc_step bias detector tune tune_swing standby coil:
+# every bench simulates the extracted core and tuning network, so their layouts come first; top also
+# loads a code through the control logic's synthesised cells
+LAYOUT_GDS = build/gds/vco_core.gds build/gds/vco_tune.gds
+CTRL_NETLIST = build/ctrl/vco_ctrl.spice
+
+top: $(LAYOUT_GDS) $(CTRL_NETLIST)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
+startup freq power push alc_step bias detector tune tune_swing band_switch standby coil model: $(LAYOUT_GDS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 coil-netlist:
 	$(PYTHON) model/coil_netlist.py
 
 # the control logic: its Icarus benches, its routed block, and its synthesised cells as a transistor netlist
-rtl flow model:
+rtl flow:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-ctrl-netlist:
+ctrl-netlist: $(CTRL_NETLIST)
+
+$(CTRL_NETLIST): rtl/vco_ctrl.sv flow/config.mk flow/ctrl_spice.py flow/Makefile
 	$(MAKE) -C flow netlist
 
 unit:
@@ -28,7 +38,7 @@ unit:
 # command file being written to its log's last write
 CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml
 
-signoff: layout ctrl-netlist
+signoff: layout $(CTRL_NETLIST)
 	@mkdir -p build; status=0; wall=0; cpu=0; TIMEFORMAT='%R %U %S'; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -61,7 +71,9 @@ montecarlo: layout
 		--run "tt, Q 6" startup amp_v $(MONTECARLO)/startup_tt 20
 
 # the drawn core and tuning network; the kit's device cells come from magic, the blocks from klayout.db
-layout:
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/vco_core.py layout/vco_core_devices.tcl layout/vco_tune.py layout/vco_tune_devices.tcl layout/tune_buses.py
 	mkdir -p build/core_devices build/gds
 	cd build/core_devices && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco_core_devices.tcl > magic.log 2>&1
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
@@ -82,4 +94,4 @@ sweep: layout
 		--run "tt" ../$(SWEEP)/tt --run "ss_cold" ../$(SWEEP)/ss_cold --run "ff_hot" ../$(SWEEP)/ff_hot \
 		--run "ff, 1.62 V, 125 C, passives low" ../$(SWEEP)/ff_low_supply
 
-.PHONY: all top startup freq power push alc_step bias detector tune tune_swing standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout montecarlo sweep test
+.PHONY: all top startup freq power push alc_step bias detector tune tune_swing band_switch standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout montecarlo sweep test

@@ -13,7 +13,13 @@ rsupply supply vdd 0.2
 ren supply en 1k
 xtail vdd 0 iref en vsteer tail ibn vco_tail
 rtail tail 0 200
-xalc tankp tankn en vsteer ibn vdd 0 vco_alc
+xalc tankp tankn en vsteer ibn vdd 0 vtap0 vtap1 vtap2 vco_alc
+
+* tap decoupling as in the tuning network
+xcvtap0 vtap0 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap1 vtap1 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap2 vtap2 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
 vsteer steersource 0 {steer}
 rsteer steersource vsteer 10
 iworking vdd working 50u

@@ -12,13 +12,21 @@ rground groundref 0 1
 
 .control
 set num_threads=1
-save tankp tankn vctrl groundref xdut.tail xdut.xcore.gatep xdut.xcore.gaten xdut.xtune.gatep xdut.xtune.gaten
+save tankp tankn vctrl groundref xdut.tail xdut.xcore.gatep xdut.xcore.gaten
+save xdut.xtune.gate0p xdut.xtune.gate0n xdut.xtune.gate1p xdut.xtune.gate1n xdut.xtune.gate2p xdut.xtune.gate2n
 save xdut.xtune.p0_0 xdut.xtune.n0_0 xdut.xtune.b0_gate xdut.xtune.p1_0 xdut.xtune.n1_0 xdut.xtune.b1_gate
 save xdut.xtune.p2_0 xdut.xtune.n2_0 xdut.xtune.b2_gate xdut.xtune.p3_0 xdut.xtune.n3_0 xdut.xtune.b3_gate
 
-* terminal pairs of the core devices, the varactors and the first unit of each bit
-set first = ( tankp tankp tankn tankp tankp xdut.xcore.gatep tankn tankn xdut.xcore.gaten xdut.xtune.gatep xdut.xtune.gaten )
-set second = ( tankn xdut.tail xdut.tail xdut.xcore.gatep groundref groundref xdut.xcore.gaten groundref groundref vctrl vctrl )
+* terminal pairs of the core devices, the varactors (gate to well and to source and drain) and the first
+* unit of each bit
+set first = ( tankp tankp tankn tankp tankp xdut.xcore.gatep tankn tankn xdut.xcore.gaten )
+set second = ( tankn xdut.tail xdut.tail xdut.xcore.gatep groundref groundref xdut.xcore.gaten groundref groundref )
+foreach group 0 1 2
+  foreach side p n
+    set first = ( $first xdut.xtune.gate{$group}{$side} xdut.xtune.gate{$group}{$side} )
+    set second = ( $second vctrl groundref )
+  end
+end
 foreach bit 0 1 2 3
   set first = ( $first xdut.xtune.p{$bit}_0 xdut.xtune.p{$bit}_0 xdut.xtune.n{$bit}_0 xdut.xtune.p{$bit}_0 xdut.xtune.n{$bit}_0 xdut.xtune.b{$bit}_gate )
   set second = ( $second xdut.xtune.n{$bit}_0 xdut.xtune.b{$bit}_gate xdut.xtune.b{$bit}_gate groundref groundref groundref )

@@ -10,7 +10,7 @@ ibias vdd ibn 20u
 xnbias ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop broken at both amplifier inputs; dc through the inductors, a differential test signal through the caps
-xref vbrep vbdet nodea nodeb ampa ampb ibn vdd 0 vco_alc_ref
+xref vbrep vbdet nodea nodeb ampa ampb ibn vdd 0 vtap0 vtap1 vtap2 vco_alc_ref
 lbreaka nodea ampa 1g
 lbreakb nodeb ampb 1g
 cinjecta ampa injecta 1
@@ -21,6 +21,11 @@ vinjectb injectb 0 dc 0 ac 0.5
 * the string's caps as in vco_alc
 xcset vbrep vbdet sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcbias vbdet 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* tap decoupling as in the tuning network
+xcvtap0 vtap0 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap1 vtap1 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap2 vtap2 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 .control
 set num_threads=1

@@ -15,7 +15,13 @@ riref iref 0 10meg
 ren 0 en 1k
 xtail vdd 0 iref en vsteer tail ibn vco_tail
 rtail tail 0 200
-xalc tankp tankn en vsteer ibn alcvdd 0 vco_alc
+xalc tankp tankn en vsteer ibn alcvdd 0 vtap0 vtap1 vtap2 vco_alc
+
+* tap decoupling as in the tuning network
+xcvtap0 vtap0 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap1 vtap1 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcvtap2 vtap2 0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
 rtankp tankp 0 1k
 rtankn tankn 0 1k
 

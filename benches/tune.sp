@@ -1,5 +1,6 @@
 vco_tune differential capacitance and q at 2.44 ghz
 .include spice/vco_tune.spice
+.include benches/taps.spice
 
 .param supply={vdd}
 .param vcm=0.75
@@ -9,8 +10,8 @@ vco_tune differential capacitance and q at 2.44 ghz
 
 vsupply vdd 0 {supply}
 
-.subckt tune_point vdd code=0 control=0.9
-xdut tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco_tune
+.subckt tune_point vdd vtap0 vtap1 vtap2 code=0 control=0.9
+xdut tankp tankn vctrl b0 b1 b2 b3 vdd 0 vtap0 vtap1 vtap2 vco_tune
 
 * static bits
 vb0 b0_level 0 {supply*(code-2*floor(code/2))}
@@ -36,13 +37,13 @@ rdrivep drivep tankp 50
 rdriven driven tankn 50
 .ends
 
-xcode0_low vdd tune_point code=0 control=0.2
-xcode0_mid vdd tune_point code=0 control=0.9
-xcode0_high vdd tune_point code=0 control=1.6
-xcode1_mid vdd tune_point code=1 control=0.9
-xcode8_mid vdd tune_point code=8 control=0.9
-xcode15_low vdd tune_point code=15 control=0.2
-xcode15_high vdd tune_point code=15 control=1.6
+xcode0_low vdd vtap0 vtap1 vtap2 tune_point code=0 control=0.2
+xcode0_mid vdd vtap0 vtap1 vtap2 tune_point code=0 control=0.9
+xcode0_high vdd vtap0 vtap1 vtap2 tune_point code=0 control=1.6
+xcode1_mid vdd vtap0 vtap1 vtap2 tune_point code=1 control=0.9
+xcode8_mid vdd vtap0 vtap1 vtap2 tune_point code=8 control=0.9
+xcode15_low vdd vtap0 vtap1 vtap2 tune_point code=15 control=0.2
+xcode15_high vdd vtap0 vtap1 vtap2 tune_point code=15 control=1.6
 
 .control
 set num_threads=1

@@ -4,13 +4,17 @@ import sys
 
 import klayout.db as db
 
+import tune_buses
+
 # device sizes, also handed to layout/vco_tune_devices.tcl
 SIZES = {
     "switch_w": 5.0, "switch_nf": 8, "switch_l": 0.15,
     "varactor_w": 5.0, "varactor_nf": 2, "varactor_l": 0.5,
-    "inverter_wn": 1.0, "inverter_wp": 2.0, "level_w": 0.42,
-    "mim_bank": 8, "mim_coupling": 26, "mim_padding": 14.1, "mim_gate": 13,
-    "res_bank": 80.0, "res_feed": 150.0, "res_tap": 10.0, "res_top": 20.0, "res_mid": 85.0, "res_bottom": 115.0,
+    "inverter_wn": 1.0, "inverter_wp": 2.0, "pass_w": 2.0, "level_w": 0.42,
+    "follower_w": 5.0, "follower_nf": 2, "follower_l": 0.5,
+    "mim_bank": 8, "mim_coupling": 21, "mim_padding": 14.1, "mim_decap": 21, "mim_control": 30,
+    "res_bank": 80.0, "res_feed": 390.0, "res_tap": 20.0, "res_gate": 440.0, "res_ref": 202.0, "res_refb": 718.0,
+    "res_load": 120.0,
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -33,13 +37,17 @@ environment = dict(os.environ)
 for name, value in SIZES.items():
     environment["TUNE_" + name.upper()] = str(value)
 
-# resistors fold into an even number of legs, ten for the long ones and two for the short ones;
-# magic extracts less than the legs' sum, by these lengths in um, read from its extraction of each
-LEGS = {"bank": 10, "feed": 10, "tap": 2, "top": 2, "mid": 10, "bottom": 10}
-SHORTFALL = {"bank": 2.99, "feed": 2.99, "tap": 3.944, "top": 3.857, "mid": 2.99, "bottom": 2.99}
+# resistors fold into an even number of legs, twenty for the longest, ten for the others and two for the
+# short one; magic extracts the ten- and two-leg ones short of the legs' sum and the twenty-leg ones a
+# little long, by these lengths in um, read from its extraction of each. Legs sit on the 5 nm grid, and
+# the error moves with the leg's last digit (a twenty-leg one came out 1.69 um short on a 10 nm leg), so
+# check the extraction after any change of length.
+LEGS = {"bank": 10, "feed": 20, "tap": 2, "gate": 20, "ref": 10, "refb": 20, "load": 10}
+SHORTFALL = {"bank": 2.99, "feed": -0.06, "tap": 3.85, "gate": -0.06, "ref": 2.99, "refb": -0.06, "load": 2.99}
 for name, legs in LEGS.items():
     environment["TUNE_RES_%s_LEGS" % name.upper()] = str(legs)
-    environment["TUNE_RES_%s_LEG" % name.upper()] = "%.3f" % ((SIZES["res_" + name] + SHORTFALL[name]) / legs)
+    leg = round((SIZES["res_" + name] + SHORTFALL[name]) / legs / 0.005) * 0.005
+    environment["TUNE_RES_%s_LEG" % name.upper()] = "%.3f" % leg
 # magic draws over a cell it finds on disk, so start from an empty folder
 os.makedirs(DEVICES, exist_ok=True)
 for stale in os.listdir(DEVICES):
@@ -126,6 +134,8 @@ def shapes(name, metal):
 
 
 def place(cell, name, x, y, flip_x=False, flip_y=False):
+    # on magic's 5 nm grid, or it snaps the device's shapes when it reads them back
+    x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
     if flip_x and flip_y:
         trans = db.DCplxTrans(1.0, 180, False, x, y)
     elif flip_x:
@@ -152,26 +162,20 @@ def contact_end(cell, box):
     cuts(cell, "mcon", box.left + 0.09, box.bottom + 0.06, box.right - 0.09, box.top - 0.06)
 
 
-# bank unit: tank mim, switch, tank mim, with the bias resistors beside the switch and the
-# gate mim over it; p on the left
-GATE_MIM_X = 0.73
+# bank unit: tank mim, switch, tank mim, with the bias resistors beside the switch; p on the left
 RES_X = 10.55
 MIM_X = 19.3
-BUS = (MIM_X + 4.43, MIM_X + 8.47)
 P_BAR = (0.3, 1.6)
 LEVEL_BAR = (-4.05, -3.55)
 GATE_STRAP = (2.66, 2.98)
-GATE_PLATE = (4.0, 5.0)
 VSS_RING = 3.285
-UNIT_PITCH = 14.6
-# capm wants 1.2 um from its met3 to other met3, and 1.34 um from the cap itself
+# the mims' plates and the resistors' implants set the pitch; capm wants 1.2 um from its met3 to other
+# met3, and 1.34 um from the cap itself
+UNIT_PITCH = 10.0
 STACK = (11.81, 13.11)
 
-# capm may not straddle poly, li or met1, so the switch lies wholly under the gate mim
-# (centred there by its offset) and the resistors wholly outside it
 unit = layout.create_cell("tune_unit")
 place(unit, "tune_switch", 0, 0)
-place(unit, "tune_mim_gate", GATE_MIM_X, 0)
 left = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", -RES_X, 0, flip_x=True))
 right = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", RES_X, 0))
 place(unit, "tune_mim_bank", -MIM_X, 0, flip_x=True)
@@ -190,13 +194,11 @@ for sign in (1, -1):
     rect(unit, "met1", -3.2, sign * GATE_STRAP[0], 2.6, sign * GATE_STRAP[1])
 rect(unit, "met1", -3.2, -GATE_STRAP[1], -2.9, GATE_STRAP[1])
 
-# substrate ring up to the gate mim's plate, clear of the capm
+# substrate ring to the vss line up the axis
 rect(unit, "met1", -0.2, VSS_RING - 0.155, 0.2, VSS_RING + 0.165)
 cuts(unit, "via", -0.075, VSS_RING - 0.07, 0.075, VSS_RING + 0.08)
-rect(unit, "met2", -0.25, VSS_RING - 0.19, 0.25, 6.95)
-cuts(unit, "via2", -0.1, 6.65, 0.1, 6.85)
-
-# plates of the gate mims joined up the axis as the vss line
+rect(unit, "met2", -0.25, VSS_RING - 0.19, 0.25, VSS_RING + 0.75)
+cuts(unit, "via2", -0.1, VSS_RING + 0.35, 0.1, VSS_RING + 0.55)
 rect(unit, "met3", -0.5, -UNIT_PITCH / 2, 0.5, UNIT_PITCH / 2)
 
 # bias resistors: outer ends to p and n, inner ends to the bit's level
@@ -220,7 +222,7 @@ for sign, (y0, y1) in ((-1, P_BAR), (1, (-P_BAR[1], -P_BAR[0]))):
     x0, x1 = sorted((sign * STACK[0], sign * (MIM_X - 4.535 + 0.4)))
     rect(unit, "met4", x0, y0, x1, y1)
 
-# bit lines beside the gate mim, gates on the left and levels on the right
+# bit lines between the switch and the mims, gates on the left and levels on the right
 LINE_HALF = 0.2
 LINES = {}
 for rank in range(4):
@@ -233,150 +235,269 @@ rect(unit, "met2", LINE_SPAN[0], GATE_STRAP[0], -0.6, GATE_STRAP[1])
 cuts(unit, "via", -2.5, GATE_STRAP[0] + 0.085, -0.7, GATE_STRAP[1] - 0.085)
 rect(unit, "met2", inner_p.left - 0.05, LEVEL_BAR[0], LINE_SPAN[1], LEVEL_BAR[1])
 
-# bit 3 on every other slot and bit 0 at the centre, so each bit's centroid is the column's
+# bank column on the tank's axis, half the bank either side of the ports at the centre slot; bit 3 on
+# every other slot and bit 0 at the centre, so every bit's centroid is at the ports
 ORDER = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
-BANK_TOP = (len(ORDER) - 1) * UNIT_PITCH
-plate_left = min(b.left for b in shapes("tune_mim_gate", "met4")) + GATE_MIM_X
+CENTRE = len(ORDER) // 2
+SLOT_Y = [(slot - CENTRE) * UNIT_PITCH for slot in range(len(ORDER))]
+BANK_BOTTOM = SLOT_Y[0] - UNIT_PITCH / 2
+BANK_TOP = SLOT_Y[-1] + UNIT_PITCH / 2
+LINE_TOP = SLOT_Y[-1] + GATE_STRAP[1] + 0.3
 for slot, bit in enumerate(ORDER):
-    y = slot * UNIT_PITCH
+    y = SLOT_Y[slot]
     top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(0, y)))
-    xg = LINES["g%d" % bit]
-    point(top, "met2", "met3", xg, y + sum(GATE_STRAP) / 2, 0.25)
-    rect(top, "met4", xg - 0.25, y + GATE_PLATE[0], plate_left + 0.5, y + GATE_PLATE[1])
-    cuts(top, "via3", xg - 0.1, y + sum(GATE_PLATE) / 2 - 0.1, xg + 0.1, y + sum(GATE_PLATE) / 2 + 0.1)
-    xl = LINES["l%d" % bit]
-    point(top, "met2", "met3", xl, y + sum(LEVEL_BAR) / 2, 0.25)
+    point(top, "met2", "met3", LINES["g%d" % bit], y + sum(GATE_STRAP) / 2, 0.25)
+    point(top, "met2", "met3", LINES["l%d" % bit], y + sum(LEVEL_BAR) / 2, 0.25)
 for name, x in LINES.items():
-    rect(top, "met3", x - LINE_HALF, -UNIT_PITCH / 2, x + LINE_HALF, BANK_TOP + GATE_PLATE[1])
+    rect(top, "met3", x - LINE_HALF, BANK_BOTTOM, x + LINE_HALF, LINE_TOP)
+for bit in range(4):
+    x = LINES["g%d" % bit]
+    text = db.Text("b%d_gate" % bit, db.Trans(um(x), um(LINE_TOP - 0.5)))
+    top.shapes(layout.layer(LAYERS["met3"][0], 5)).insert(text)
 
 # the first unit of each bit named on its p and n bars, for the benches that probe a unit's nodes
 for bit in range(4):
-    y = ORDER.index(bit) * UNIT_PITCH
+    y = SLOT_Y[ORDER.index(bit)]
     for name, bar in (("p%d_0" % bit, P_BAR), ("n%d_0" % bit, (-P_BAR[1], -P_BAR[0]))):
         x = outer_p.center().x if name[0] == "p" else outer_n.center().x
         top.shapes(layout.layer(LAYERS["met2"][0], 5)).insert(db.Text(name, db.Trans(um(x), um(y + sum(bar) / 2))))
 
-# floor plan; the drivers' top channel keeps 1.34 um from the lowest gate mim
-Y_DRIVER = -22.0
-PAD_Y = BANK_TOP + UNIT_PITCH / 2 + 1.5 + 8.2
-COUPLING_Y = (PAD_Y + 8.2 + 1.5 + 13.2, PAD_Y + 8.2 + 1.5 + 13.2 + 26.4 + 1.0)
-VARACTOR_Y = (COUPLING_Y[1] + 13.2 + 4.9, COUPLING_Y[1] + 13.2 + 4.9 + 8.5)
-FEED_Y = VARACTOR_Y[1] + 3.42 + 1.5 + 7.96
-TOP_EDGE = FEED_Y + 7.7 + 1.5
-MET4_END = PAD_Y + 8.7
 
-# tank buses: met3 joins the bank's bottom plates, met4 and met5 run to the top edge
+# free met4 between the units' mims, where nets cross the column
+def lane_y(slot):
+    return SLOT_Y[slot] + UNIT_PITCH / 2
+
+
+LANE_HALF = 0.5
+
+# tank pair on met5 up the axis, tankp on the left; sign -1 is the p side and +1 the n side
+STRIP = (tune_buses.GAP / 2, tune_buses.GAP / 2 + tune_buses.WIDTH)
+STUB_HALF = tune_buses.STUB_WIDTH / 2
+BANK_PLATE = MIM_X + 4.43
+STUB_END = BANK_PLATE + 1.47
+
+
+def span(sign, d0, d1):
+    return sorted((sign * d0, sign * d1))
+
+
+def via4(sign, d0, y, rows):
+    for row in rows:
+        x0, x1 = span(sign, d0, d0 + 0.8)
+        top.shapes(layer["via4"]).insert(db.DBox(x0, y + row, x1, y + row + 0.8))
+
+
+def stub(sign, y, pad_end, reach=STUB_END):
+    x0, x1 = span(sign, STRIP[1], reach)
+    rect(top, "met5", x0, y - STUB_HALF, x1, y + STUB_HALF)
+    x0, x1 = span(sign, BANK_PLATE, pad_end)
+    rect(top, "met4", x0, y - STUB_HALF, x1, y + STUB_HALF)
+    via4(sign, STUB_END - 1.13, y, (-1.2, 0.4))
+
+
 for sign in (-1, 1):
-    x0, x1 = sorted((sign * BUS[0], sign * BUS[1]))
-    rect(top, "met3", x0, -4.2, x1, COUPLING_Y[1] + 13.2)
-    stack(top, "met4", "met5", x0, -4.2, x1, MET4_END)
-    xa, xb = sorted((sign * (BUS[0] + 0.9), sign * BUS[1]))
-    cuts(top, "via3", xa + 0.09, -4.2 + 0.09, xb - 0.09, MET4_END - 0.09)
-    rect(top, "met5", x0, MET4_END, x1, TOP_EDGE)
-    stack(top, "met4", "met5", x0, TOP_EDGE - 4.0, x1, TOP_EDGE)
-    # bank bottom plates out to the bus
-    for slot in range(len(ORDER)):
-        y = slot * UNIT_PITCH
-        xa, xb = sorted((sign * (MIM_X + 4.9), sign * BUS[0]))
-        rect(top, "met3", xa, y - 4.2, xb, y + 4.2)
+    x0, x1 = span(sign, STRIP[0], STRIP[1])
+    rect(top, "met5", x0, SLOT_Y[0] - STUB_HALF, x1, SLOT_Y[-1] + STUB_HALF)
 
-# padding mims, each top plate on its own side's bus and each bottom plate bridged across on met5
-PAD_HALF = SIZES["mim_padding"] / 2
-PAD_X = BUS[0] - 1.4 - (PAD_HALF + 0.93)
-for sign, name in ((-1, "pad0"), (1, "pad1")):
-    place(top, "tune_mim_padding", sign * PAD_X, PAD_Y, flip_x=(sign > 0))
-    x0, x1 = sorted((sign * BUS[0], sign * (PAD_X + PAD_HALF + 0.535)))
-    rect(top, "met4", x0, PAD_Y - (PAD_HALF - 0.2), x1, PAD_Y + (PAD_HALF - 0.2))
-    band = (PAD_Y - (PAD_HALF - 1.6), PAD_Y - 3.2) if sign < 0 else (PAD_Y + 3.2, PAD_Y + (PAD_HALF - 1.6))
-    inner = PAD_X - (PAD_HALF + 0.93)
-    x0, x1 = sorted((sign * (inner + 0.1), sign * (inner - 2.1)))
-    rect(top, "met3", x0, band[0], x1, band[1])
-    cuts(top, "via3", x0 + 0.09, band[0] + 0.09, x1 - 0.09, band[1] - 0.09)
-    x0, x1 = sorted((sign * (PAD_X - (PAD_HALF + 0.91)), sign * (inner - 2.1)))
-    stack(top, "met4", "met5", x0, band[0], x1, band[1])
-    far = -sign * (PAD_X - (PAD_HALF - 0.925) + 0.2)
-    x0, x1 = sorted((far, far - sign * 2.8))
-    stack(top, "met4", "met5", x0, band[0], x1, band[1])
-    x0, x1 = sorted((sign * (PAD_X - (PAD_HALF + 0.91)), far - sign * 2.8))
-    rect(top, "met5", x0, band[0], x1, band[1])
+# tank ports on the pair at the centre unit
+for sign, name in ((-1, "TANKP"), (1, "TANKN")):
+    x0, x1 = span(sign, STRIP[0], STRIP[1])
+    label(name, "met5", x0, -1.0, x1, 1.0)
 
-# coupling mims, bottom plates on the bus met3, top plates to the varactor gates
-COUPLING_X = 0.6 + 13.93
-GATE_RISER = (21.5, 23.0)
+# side columns, mirrored about the axis: padding mim at the ports with the coupling mims about it,
+# varactor rows above and below, the feeds on top and a tap decap at the foot
+SIDE = BANK_PLATE + 0.5 + 1.3 + 11.43
+MIM_HALF = 10.7
+PAD_HALF = SIZES["mim_padding"] / 2 + 0.2
+PAD_WIDE = SIZES["mim_padding"] / 2 + 0.93
+PAD_D = SIDE - 11.43 + PAD_WIDE
+ROW_HALF = 3.42
+ROW_PITCH = 8.5
+ROW_INNER = SIDE - 11.43 + 1.67
+VARACTOR_PITCH = 3.4
+TRACK = {"vss": SIDE + 13.04, "vctrl": SIDE + 14.14, 0: SIDE + 15.24, 1: SIDE + 16.34, 2: SIDE + 17.44,
+         "vtap": SIDE + 18.54}
+TRACK_HALF = 0.25
+EDGE_D = TRACK["vtap"] + 0.9
+# devices in each row, by group
+ROWS = {0: (4, 4), 1: (4,), 2: (6, 6)}
+
+mim_y = {1: PAD_HALF + 1.3 + MIM_HALF}
+mim_y[0] = mim_y[1] + 2 * MIM_HALF + 1.3
+mim_y[2] = -mim_y[1]
+above = mim_y[0] + MIM_HALF + 1.0 + ROW_HALF
+row_y = {0: [above, above + ROW_PITCH], 1: [above + 2 * ROW_PITCH]}
+below = mim_y[2] - MIM_HALF - 1.0 - ROW_HALF
+row_y[2] = [below, below - ROW_PITCH]
+DECAP_Y = row_y[2][-1] - ROW_HALF - 1.0 - MIM_HALF
+feed_box = device("tune_res_feed").dbbox()
+feed_y = {2: row_y[1][0] + ROW_HALF + 1.35 + feed_box.top}
+feed_y[1] = feed_y[2] + feed_box.height() + 1.3
+feed_y[0] = feed_y[1] + feed_box.height() + 1.3
+RISER = {2: SIDE - 10.66, 1: SIDE - 9.66, 0: SIDE - 8.66}
+CONTROL_HALF = SIZES["mim_control"] / 2 + 0.2
+CONTROL_WIDE = SIZES["mim_control"] / 2 + 0.93
+CONTROL_Y = [BANK_TOP + 1.5 + CONTROL_HALF]
+CONTROL_Y.append(CONTROL_Y[0] + 2 * CONTROL_HALF + 1.3)
+DECAP_TOP = CONTROL_Y[1] + CONTROL_HALF + 1.3 + MIM_HALF
+BAND = {"vtap2": max(feed_y[0] - feed_box.bottom, DECAP_TOP + MIM_HALF) + 1.5}
+BAND["vtap1"] = BAND["vtap2"] + 1.4
+BAND["vtap0"] = BAND["vtap1"] + 1.4
+BAND["vctrl"] = BAND["vtap0"] + 1.4
+BAND_HALF = 0.4
+
+# slots whose stub reaches a coupling mim's bottom-plate strip as well
+coupled = {}
+for k, y in mim_y.items():
+    coupled[k] = [s for s, ys in enumerate(SLOT_Y) if abs(ys - y) + STUB_HALF <= 10.64]
+    assert coupled[k], "coupling mim %d has no stub" % k
+coupled_slots = {s for slots in coupled.values() for s in slots}
 for sign in (-1, 1):
-    for y in COUPLING_Y:
-        place(top, "tune_mim_coupling", sign * COUPLING_X, y, flip_x=(sign < 0))
-    x0, x1 = sorted((sign * (COUPLING_X + 13.93), sign * 0.6))
-    rect(top, "met3", x0, COUPLING_Y[0] + 13.0, x1, COUPLING_Y[1] - 13.0)
-    x0, x1 = sorted((sign * GATE_RISER[0], sign * GATE_RISER[1]))
-    rect(top, "met4", x0, COUPLING_Y[0], x1, VARACTOR_Y[1] + 3.2)
-    # the varactor gates named in the top cell, for the model's probe of their swing and noise
-    y = (COUPLING_Y[0] + VARACTOR_Y[1] + 3.2) / 2
-    top.shapes(layout.layer(LAYERS["met4"][0], 5)).insert(
-        db.Text("gatep" if sign < 0 else "gaten", db.Trans(um((x0 + x1) / 2), um(y))))
+    for slot, y in enumerate(SLOT_Y):
+        if slot == CENTRE:
+            continue
+        stub(sign, y, SIDE - 10.93 if slot in coupled_slots else STUB_END)
 
-# varactors, two rows a side, each device in its own tap ring on a shared well
-for sign in (-1, 1):
-    for row, (y, count) in enumerate(zip(VARACTOR_Y, (6, 6))):
-        xs = [sign * (2.6 + 3.4 * j) for j in range(count)]
-        for x in xs:
-            place(top, "tune_varactor", x, y)
-            rect(top, "met1", x - 0.625, y + 2.525, x + 0.625, y + 2.845)
-            cuts(top, "via", x - 0.075, y + 2.61, x + 0.075, y + 2.76)
-            for strip in (-0.79, 0.0, 0.79):
-                rect(top, "met1", x + strip - 0.115, y - 3.1, x + strip + 0.115, y - 2.6)
-        for x in xs[:-1]:
-            x0, x1 = sorted((x + sign * 1.5, x + sign * 1.9))
-            rect(top, "nsdm", x0, y - 3.54, x1, y + 3.54)
-        far = max(xs, key=abs)
-        x0, x1 = sorted((far + sign * 1.625, sign * 0.975))
-        rect(top, "nwell", x0, y - 3.42, x1, y + 3.42)
-        x0, x1 = sorted((sign * 1.975, sign * GATE_RISER[1]))
-        rect(top, "met2", x0, y + 2.435, x1, y + 2.935)
-        x0, x1 = sorted((sign * GATE_RISER[0], sign * GATE_RISER[1]))
-        stack(top, "met2", "met4", x0, y + 2.2, x1, y + 3.2)
-        x0, x1 = sorted((far + sign * 1.335, 0.0))
-        rect(top, "met1", x0, y - 3.27, x1, y - 3.04)
-    for y in VARACTOR_Y:
-        rect(top, "met1", -0.3, y - 3.35, 0.3, y - 2.96)
-        cuts(top, "via", -0.075, y - 3.23, 0.075, y - 3.08)
+# padding mims beside the ports: each top plate on its own side's stub, each bottom plate across a
+# lane under the other strip (pad0 has its top plate on tankp, pad1 on tankn)
+for sign, lane in ((-1, CENTRE), (1, CENTRE - 1)):
+    place(top, "tune_mim_padding", sign * PAD_D, 0, flip_x=(sign > 0))
+    # the top plate is reached past its outer edge, since magic refuses via4 over the plate's contacts
+    plate = PAD_D + SIZES["mim_padding"] / 2 + 0.535
+    stub(sign, 0, STUB_END, plate + 2.2)
+    x0, x1 = span(sign, plate - 0.5, plate + 2.2)
+    rect(top, "met4", x0, -STUB_HALF, x1, STUB_HALF)
+    via4(sign, plate + 1.0, 0, (-1.2, 0.4))
+    yl = lane_y(lane)
+    x0, x1 = span(sign, PAD_D - PAD_WIDE + 0.5, -STRIP[1])
+    rect(top, "met4", x0, yl - LANE_HALF, x1, yl + LANE_HALF)
+    x0, x1 = span(-sign, STRIP[0], STRIP[1])
+    rect(top, "met4", x0, yl - 0.6, x1, yl + 0.6)
+    via4(-sign, STRIP[0] + 0.4, yl - 0.4, (0.0,))
+    via4(-sign, STRIP[0] + 2.0, yl - 0.4, (0.0,))
 
-# varactor control, up the axis to the top edge
-rect(top, "met2", -0.3, VARACTOR_Y[0] - 3.35, 0.3, TOP_EDGE)
-label("VCTRL", "met2", -0.3, TOP_EDGE - 1.0, 0.3, TOP_EDGE)
+# varactor row: devices in their own tap rings on a shared well, sources and drains to vss on met2,
+# gates to met2 above, rings joined on met1 below
+varactor_metal = shapes("tune_varactor", "met1")
+SD_STRIPS = sorted(b.center().x for b in varactor_metal if b.height() > 2.0)
 
-# gate feeds: outer ends down to the gate buses, inner ends on vbias
-VBIAS_X = -35.55
-VBIAS_Y = FEED_Y - 6.4
-for sign in (-1, 1):
-    trans = place(top, "tune_res_feed", sign * 10.0, FEED_Y)
-    ends = resistor_ends("tune_res_feed", trans)
+
+def varactor_row(sign, y, count, gate_track):
+    xs = [sign * (ROW_INNER + 1.625 + VARACTOR_PITCH * j) for j in range(count)]
+    for x in xs:
+        place(top, "tune_varactor", x, y)
+        rect(top, "met1", x - 0.625, y + 2.525, x + 0.625, y + 2.845)
+        cuts(top, "via", x - 0.075, y + 2.61, x + 0.075, y + 2.76)
+        for strip in SD_STRIPS:
+            rect(top, "met1", x + strip - 0.145, y - 1.25, x + strip + 0.145, y - 0.55)
+            cuts(top, "via", x + strip - 0.075, y - 0.975, x + strip + 0.075, y - 0.825)
+    for x in xs[:-1]:
+        x0, x1 = sorted((x + sign * 1.5, x + sign * 1.9))
+        rect(top, "nsdm", x0, y - 3.54, x1, y + 3.54)
+    near, far = xs[0], xs[-1]
+    x0, x1 = sorted((near - sign * 1.625, far + sign * 1.625))
+    rect(top, "nwell", x0, y - ROW_HALF, x1, y + ROW_HALF)
+    x0, x1 = sorted((near - sign * 0.625, sign * (gate_track + TRACK_HALF)))
+    rect(top, "met2", x0, y + 2.435, x1, y + 2.935)
+    point(top, "met2", "met3", sign * gate_track, y + 2.685)
+    x0, x1 = sorted((near - sign * 0.95, sign * (TRACK["vss"] + TRACK_HALF)))
+    rect(top, "met2", x0, y - 1.06, x1, y - 0.74)
+    point(top, "met2", "met3", sign * TRACK["vss"], y - 0.9)
+    x0, x1 = sorted((near - sign * 1.335, sign * TRACK["vctrl"]))
+    rect(top, "met1", x0, y - 3.27, x1, y - 3.04)
+    point(top, "met1", "met3", sign * TRACK["vctrl"], y - 3.155)
+
+
+def track(sign, name, y0, y1):
+    x = sign * TRACK[name]
+    rect(top, "met3", x - TRACK_HALF, min(y0, y1) - 0.25, x + TRACK_HALF, max(y0, y1) + 0.25)
+
+
+# feed, heads up: the outer one to its gate track and the inner one up a riser to its tap's band
+def feed(sign, k):
+    y = feed_y[k]
+    trans = place(top, "tune_res_feed", sign * SIDE, y, flip_x=(sign > 0), flip_y=True)
+    ends = sorted(resistor_ends("tune_res_feed", trans), key=lambda b: abs(b.center().x))
     for box in ends:
         contact_end(top, box)
-    outer = ends[0] if sign < 0 else ends[-1]
-    inner = ends[-1] if sign < 0 else ends[0]
-    x = outer.center().x
-    rect(top, "met2", x - 0.25, VARACTOR_Y[1] + 2.435, x + 0.25, outer.bottom + 0.6)
-    cuts(top, "via", x - 0.075, outer.bottom + 0.2, x + 0.075, outer.bottom + 0.45)
-    x = inner.center().x
-    stack(top, "met1", "met3", x - 0.25, VBIAS_Y - 0.5, x + 0.25, VBIAS_Y + 0.5)
-rect(top, "met3", VBIAS_X - 0.25, VBIAS_Y - 0.25, 10.0 - 3.5, VBIAS_Y + 0.25)
-point(top, "met2", "met3", VBIAS_X, VBIAS_Y)
+    inner, outer = ends
+    yh = inner.center().y
+    for box, target in ((inner, RISER[k]), (outer, TRACK[k])):
+        point(top, "met1", "met2", box.center().x, yh)
+        x0, x1 = sorted((box.center().x, sign * target))
+        rect(top, "met2", x0 - 0.25, yh - 0.25, x1 + 0.25, yh + 0.25)
+        point(top, "met2", "met3", sign * target, yh)
+    band = BAND["vtap%d" % k]
+    x = sign * RISER[k]
+    rect(top, "met3", x - 0.25, yh, x + 0.25, band)
+    point(top, "met3", "met4", x, band)
+    return yh
 
 
-# bit drivers: inverter, buffer and level pair in a row, tracks above, rails below
+for sign in (-1, 1):
+    side = "p" if sign < 0 else "n"
+    for k in range(3):
+        # coupling mim, bottom-plate strip toward the bank, top plate out to the gate track
+        place(top, "tune_mim_coupling", sign * SIDE, mim_y[k], flip_x=(sign > 0))
+        x0, x1 = span(sign, SIDE + 10.535, TRACK[k] + TRACK_HALF)
+        rect(top, "met4", x0, mim_y[k] - 0.5, x1, mim_y[k] + 0.5)
+        point(top, "met3", "met4", sign * TRACK[k], mim_y[k])
+        for y, count in zip(row_y[k], ROWS[k]):
+            varactor_row(sign, y, count, TRACK[k])
+        head = feed(sign, k)
+        track(sign, k, min([mim_y[k]] + row_y[k]), head)
+        top.shapes(layout.layer(LAYERS["met3"][0], 5)).insert(
+            db.Text("gate%d%s" % (k, side), db.Trans(um(sign * TRACK[k]), um(mim_y[k]))))
+    rows = [y for k in range(3) for y in row_y[k]]
+    track(sign, "vctrl", min(rows) - 3.155, BAND["vctrl"])
+    point(top, "met3", "met4", sign * TRACK["vctrl"], BAND["vctrl"])
+
+    # tap decap at the foot, top plate out to this side's tap track, bottom plate strapped to vss
+    place(top, "tune_mim_decap", sign * SIDE, DECAP_Y, flip_x=(sign > 0))
+    x0, x1 = span(sign, SIDE + 10.535, TRACK["vtap"] + TRACK_HALF)
+    rect(top, "met4", x0, DECAP_Y + 1.5, x1, DECAP_Y + 2.5)
+    point(top, "met3", "met4", sign * TRACK["vtap"], DECAP_Y + 2.0)
+    x0, x1 = span(sign, SIDE + 11.0, TRACK["vss"] + TRACK_HALF)
+    rect(top, "met3", x0, DECAP_Y - 2.5, x1, DECAP_Y - 1.5)
+    band = BAND["vtap0" if sign < 0 else "vtap1"]
+    track(sign, "vtap", DECAP_Y + 2.0, band)
+    point(top, "met3", "met4", sign * TRACK["vtap"], band)
+
+# over the bank's top on the axis: the control decaps and the third tap decap, their bottom plates on
+# the vss line up the axis, the control's top plates out to a riser on met3 under the taps' bands
+x = -(CONTROL_WIDE + 1.57)
+for y in CONTROL_Y:
+    place(top, "tune_mim_control", 0, y)
+    rect(top, "met4", x - 0.25, y - 0.5, -(CONTROL_WIDE - 0.4 - 0.5), y + 0.5)
+    point(top, "met3", "met4", x, y)
+rect(top, "met3", x - 0.25, CONTROL_Y[0] - 0.25, x + 0.25, BAND["vctrl"] + 0.25)
+point(top, "met3", "met4", x, BAND["vctrl"])
+place(top, "tune_mim_decap", 0, DECAP_TOP)
+rect(top, "met3", -0.5, BANK_TOP - 0.5, 0.5, DECAP_TOP - MIM_HALF + 0.5)
+rect(top, "met4", -0.5, DECAP_TOP + 9.8, 0.5, BAND["vtap2"])
+
+# bands along the top edge, ports labelled at the left end
+for name, reach in (("vtap0", RISER[0]), ("vtap1", TRACK["vtap"]), ("vtap2", RISER[2]), ("vctrl", TRACK["vctrl"])):
+    y = BAND[name]
+    rect(top, "met4", -EDGE_D, y - BAND_HALF, reach + 0.25, y + BAND_HALF)
+    label(name.upper(), "met4", -EDGE_D, y - BAND_HALF, -EDGE_D + 1.0, y + BAND_HALF)
+
+# bit drivers: inverter, buffer (four 2 um pfets in parallel on one well) and level pair in a row,
+# tracks above, rails below
 TRACKS = {"b": 3.0, "bar": 3.8, "gate": 4.6, "level": 5.4, "vmid": 6.2, "vgate": 7.0}
 RAILS = {"vss": -2.6, "vdd": -3.6}
 DEVICE_PITCH = 2.7
+BUFFER = range(3, 7)
 ROW = [
     ("tune_inv_n", {"g": "b", "b": "bar", "a": "vss"}),
     ("tune_inv_p", {"g": "b", "b": "bar", "a": "vdd"}),
     ("tune_inv_n", {"g": "bar", "b": "gate", "a": "vss"}),
-    ("tune_inv_p", {"g": "bar", "b": "gate", "a": "vgate"}),
-    ("tune_level_n", {"g": "bar", "b": "vmid", "a": "level"}),
+] + [("tune_inv_p", {"g": "bar", "b": "gate", "a": "vgate"})] * len(BUFFER) + [
+    ("tune_pass_n", {"g": "bar", "b": "vmid", "a": "level"}),
     ("tune_level_n", {"g": "gate", "b": "level", "a": "vss"}),
 ]
 DRIVER_SPAN = (-1.2, DEVICE_PITCH * (len(ROW) - 1) + 1.2)
+Y_DRIVER = SLOT_Y[0] - 20.0
 
 driver = layout.create_cell("tune_driver")
 for index, (name, nets) in enumerate(ROW):
@@ -403,24 +524,29 @@ for index, (name, nets) in enumerate(ROW):
     cuts(driver, "via", x - 0.075, TRACKS[nets["g"]] - 0.075, x + 0.075, TRACKS[nets["g"]] + 0.075)
 for net in ("b", "bar", "gate", "level"):
     rect(driver, "met2", DRIVER_SPAN[0], TRACKS[net] - 0.2, DRIVER_SPAN[1], TRACKS[net] + 0.2)
+well = device("tune_inv_p").dbbox()
+rect(driver, "nwell", BUFFER[0] * DEVICE_PITCH + well.left, well.bottom,
+     BUFFER[-1] * DEVICE_PITCH + well.right, well.top)
 
-DRIVER_X = [-32.4, -16.2, 1.2, 17.4]
+DRIVER_X = [-51.0, -25.0, 1.0, 27.0]
 VMID_X = -34.2
 VGATE_X = -33.2
-EDGE = (VMID_X - 0.5, 33.5)
+EDGE = (DRIVER_X[0] + DRIVER_SPAN[0] - 0.6, TRACK["vss"] + 0.3)
 for bit, x in enumerate(DRIVER_X):
     top.insert(db.DCellInstArray(driver.cell_index(), db.DTrans(x, Y_DRIVER)))
     y = Y_DRIVER + TRACKS["b"]
     label("B%d" % bit, "met2", x + DRIVER_SPAN[0], y - 0.2, x + DRIVER_SPAN[0] + 0.6, y + 0.2)
-rect(top, "met2", VMID_X - 0.25, Y_DRIVER + TRACKS["vmid"] - 0.2, EDGE[1], Y_DRIVER + TRACKS["vmid"] + 0.2)
-rect(top, "met2", VGATE_X - 0.25, Y_DRIVER + TRACKS["vgate"] - 0.2, EDGE[1], Y_DRIVER + TRACKS["vgate"] + 0.2)
+for net in ("vmid", "vgate"):
+    y = Y_DRIVER + TRACKS[net]
+    rect(top, "met2", EDGE[0] + 0.6, y - 0.2, EDGE[1], y + 0.2)
+    top.shapes(layout.layer(LAYERS["met2"][0], 5)).insert(db.Text(net, db.Trans(um(EDGE[1] - 0.5), um(y))))
 for net, y in RAILS.items():
     rect(top, "met2", EDGE[0] + 0.6, Y_DRIVER + y - 0.3, EDGE[1], Y_DRIVER + y + 0.3)
     label(net.upper(), "met2", EDGE[1] - 1.0, Y_DRIVER + y - 0.3, EDGE[1], Y_DRIVER + y + 0.3)
 
 # driver outputs to the bit lines: met3 up from each driver, met2 across in a channel of its own;
 # the risers stand clear of the line columns
-SOURCES = {0: (-25.4, -24.4), 1: (-13.4, -12.4), 2: (5.0, 6.0), 3: (24.4, 25.4)}
+SOURCES = {0: (-40.0, -39.0), 1: (-14.0, -13.0), 2: (5.0, 6.0), 3: (38.0, 39.0)}
 CHANNEL = Y_DRIVER + 8.1
 for rank, name in enumerate(["g0", "g1", "g2", "g3", "l0", "l1", "l2", "l3"]):
     bit = int(name[1])
@@ -433,54 +559,117 @@ for rank, name in enumerate(["g0", "g1", "g2", "g3", "l0", "l1", "l2", "l3"]):
     point(top, "met2", "met3", xs, yc)
     rect(top, "met2", min(xs, xc) - LINE_HALF, yc - LINE_HALF, max(xs, xc) + LINE_HALF, yc + LINE_HALF)
     point(top, "met2", "met3", xc, yc)
-    rect(top, "met3", xc - LINE_HALF, yc, xc + LINE_HALF, -UNIT_PITCH / 2)
-rect(top, "met3", -0.5, Y_DRIVER + RAILS["vss"] - 0.25, 0.5, -UNIT_PITCH / 2)
+    rect(top, "met3", xc - LINE_HALF, yc, xc + LINE_HALF, BANK_BOTTOM)
+rect(top, "met3", -0.5, Y_DRIVER + RAILS["vss"] - 0.25, 0.5, BANK_BOTTOM)
 point(top, "met2", "met3", 0.0, Y_DRIVER + RAILS["vss"])
 
-# bias string below the rails, ends up, in the order vdd, vgate, vbias, vmid, vss
+# bias strings below the rails, heads up: vdd, vgate, vss, then vdd, vmidref, vss, then the follower
+# and its load
 STRING_Y = Y_DRIVER + RAILS["vdd"] - 1.0
-ends = []
+STRING = [("tune_res_tap", "vdd", "vgate"), ("tune_res_gate", "vgate", "vss"), ("tune_res_ref", "vdd", "vmidref"),
+          ("tune_res_refb", "vmidref", "vss"), ("tune_follower", None, None), ("tune_res_load", "vmid", "vss")]
+ends = {}
 string_x = -30.0
-for name in ("tune_res_tap", "tune_res_top", "tune_res_mid", "tune_res_bottom"):
+for name, left_net, right_net in STRING:
+    if name == "tune_follower":
+        half = device(name).dbbox().right
+        string_x += half
+        follower_x, follower_y = string_x, STRING_Y - 0.8 - device(name).dbbox().top
+        place(top, name, follower_x, follower_y, flip_y=True)
+        string_x += half + 1.0
+        continue
     half = max(b.right for b in shapes(name, "li")) + 0.46
-    string_x += half if ends else 0.0
+    string_x += half
     y = STRING_Y + min(b.bottom for b in shapes(name, "li"))
     trans = place(top, name, string_x, y, flip_y=True)
-    for box in resistor_ends(name, trans):
+    for box, net in zip(resistor_ends(name, trans), (left_net, right_net)):
         contact_end(top, box)
-        ends.append(box)
+        ends.setdefault(net, []).append(box)
     string_x += half + 1.0
-vdd_end, vgate_a, vgate_b, vbias_a, vbias_b, vmid_a, vmid_b, vss_end = ends
-for box, rail in ((vdd_end, "vdd"), (vss_end, "vss")):
+
+# ends up to the rails on met2 (vdd) and met4 (vss), clear of the drivers' met1
+for box in ends["vdd"]:
     x = box.center().x
-    rect(top, "met1", box.left, box.top - 0.3, box.right, Y_DRIVER + RAILS[rail] + 0.3)
-    cuts(top, "via", x - 0.075, Y_DRIVER + RAILS[rail] - 0.2, x + 0.075, Y_DRIVER + RAILS[rail] + 0.2)
-wire_y = vbias_a.center().y
-rect(top, "met1", vbias_a.left, wire_y - 0.3, vbias_b.right, wire_y + 0.3)
-rect(top, "met1", vmid_a.left, wire_y - 0.3, vmid_b.right, wire_y + 0.3)
+    point(top, "met1", "met2", x, box.center().y)
+    rect(top, "met2", x - 0.25, box.center().y, x + 0.25, Y_DRIVER + RAILS["vdd"])
+
+
+def vss_riser(x, y):
+    point(top, "met1", "met4", x, y)
+    rect(top, "met4", x - 0.25, y, x + 0.25, Y_DRIVER + RAILS["vss"])
+    point(top, "met2", "met4", x, Y_DRIVER + RAILS["vss"])
+
+
+for box in ends["vss"]:
+    vss_riser(box.center().x, box.center().y)
+
+# the strings' junctions joined on met1
+vgate_a, vgate_b = ends["vgate"]
+ref_a, ref_b = ends["vmidref"]
+vmid_end = ends["vmid"][0]
+wire_y = ref_a.center().y
+rect(top, "met1", ref_a.left, wire_y - 0.3, ref_b.right, wire_y + 0.3)
 rect(top, "met1", vgate_a.left, wire_y - 0.3, vgate_b.right, wire_y + 0.3)
-x = (vbias_a.right + vbias_b.left) / 2
-point(top, "met1", "met2", x, wire_y - 0.5)
-rect(top, "met2", VBIAS_X - 0.25, wire_y - 0.75, x + 0.25, wire_y - 0.25)
-rect(top, "met2", VBIAS_X - 0.25, wire_y - 0.75, VBIAS_X + 0.25, VBIAS_Y + 0.25)
-x = (vmid_a.right + vmid_b.left) / 2
-point(top, "met1", "met3", x, wire_y + 0.5)
-rect(top, "met3", x - 0.25, wire_y + 0.25, x + 0.25, wire_y + 1.6)
-rect(top, "met3", VMID_X - 0.25, wire_y + 1.1, x + 0.25, wire_y + 1.6)
+
+# follower, flipped: ring on top to vss, drain (middle strip) up to vdd on met2, sources to vmid on
+# met2 below, gates at the foot from vmidref
+fx, fy = follower_x, follower_y
+follower_metal = shapes("tune_follower", "met1")
+f_ring = min(follower_metal, key=lambda b: b.bottom)
+f_strips = sorted(b.center().x for b in follower_metal if b.height() > 2.0)
+vss_riser(fx - 1.0, fy - (f_ring.top + f_ring.bottom) / 2)
+for strip in f_strips:
+    yv = fy + 1.55 if abs(strip) < 0.1 else fy - 1.55
+    rect(top, "met1", fx + strip - 0.145, yv - 0.35, fx + strip + 0.145, yv + 0.35)
+    cuts(top, "via", fx + strip - 0.075, yv - 0.075, fx + strip + 0.075, yv + 0.075)
+rect(top, "met2", fx - 0.25, fy + 1.3, fx + 0.25, Y_DRIVER + RAILS["vdd"] + 0.3)
+rect(top, "met2", fx + f_strips[0] - 0.2, fy - 1.71, fx + f_strips[-1] + 0.2, fy - 1.39)
+rect(top, "met1", fx - 0.625, fy - 2.845, fx + 0.625, fy - 2.525)
+cuts(top, "via", fx - 0.075, fy - 2.76, fx + 0.075, fy - 2.61)
+rect(top, "met2", fx - 0.25, fy - 2.935, fx + 0.25, fy - 2.435)
+
+# vmidref from the string's junction down and across to the follower's gates
+x = (ref_a.right + ref_b.left) / 2
+point(top, "met1", "met2", x, wire_y)
+rect(top, "met2", x - 0.25, fy - 2.935, x + 0.25, wire_y)
+rect(top, "met2", x - 0.25, fy - 2.935, fx + 0.25, fy - 2.435)
+
+# vmid: follower sources to the load's head, then on met3 to its riser
+xv = vmid_end.center().x
+rect(top, "met2", fx + f_strips[0] - 0.2, fy - 1.71, xv + 0.25, fy - 1.39)
+rect(top, "met2", xv - 0.25, fy - 1.71, xv + 0.25, wire_y)
+point(top, "met1", "met3", xv, wire_y + 0.5)
+rect(top, "met2", xv - 0.25, wire_y, xv + 0.25, wire_y + 0.75)
+rect(top, "met3", xv - 0.25, wire_y + 0.25, xv + 0.25, wire_y + 1.6)
+rect(top, "met3", VMID_X - 0.25, wire_y + 1.1, xv + 0.25, wire_y + 1.6)
 rect(top, "met3", VMID_X - 0.25, wire_y + 1.1, VMID_X + 0.25, Y_DRIVER + TRACKS["vmid"] + 0.25)
 point(top, "met2", "met3", VMID_X, Y_DRIVER + TRACKS["vmid"])
-# vgate on met4, under the vmid band and over the vbias one, up to its track
+
+# vgate on met4, under the vmid band, up to its track
 x = (vgate_a.right + vgate_b.left) / 2
 point(top, "met1", "met4", x, wire_y + 0.5)
 rect(top, "met4", VGATE_X - 0.3, wire_y + 0.2, x + 0.25, wire_y + 0.8)
 rect(top, "met4", VGATE_X - 0.3, wire_y + 0.2, VGATE_X + 0.3, Y_DRIVER + TRACKS["vgate"] + 0.3)
 point(top, "met2", "met4", VGATE_X, Y_DRIVER + TRACKS["vgate"])
 
-# tank ports on the top edge
-for sign, name in ((-1, "TANKP"), (1, "TANKN")):
-    x0, x1 = sorted((sign * BUS[0], sign * BUS[1]))
-    for metal in ("met4", "met5"):
-        label(name, metal, x0, TOP_EDGE - 2.0, x1, TOP_EDGE)
+# vss tracks of the side columns down to the rail
+rows = [y for k in range(3) for y in row_y[k]]
+for sign in (-1, 1):
+    track(sign, "vss", max(rows) - 0.9, Y_DRIVER + RAILS["vss"])
+    point(top, "met2", "met3", sign * TRACK["vss"], Y_DRIVER + RAILS["vss"])
+
+# the bus geometry that the model reads must be what is drawn
+drawn = {
+    "TRUNK": SLOT_Y[-1] - SLOT_Y[CENTRE],
+    "UNIT_PITCH": UNIT_PITCH,
+    "STUB": STUB_END - STRIP[1],
+    "COUPLING_TRUNK": max(min(abs(SLOT_Y[s]) for s in slots) for slots in coupled.values()),
+    "COUPLING_STUB": SIDE - 10.93 - STRIP[1],
+    "PADDING_STUB": PAD_D + SIZES["mim_padding"] / 2 + 0.535 + 2.2 - STRIP[1],
+    "PADDING_LANE": PAD_D - PAD_WIDE + 0.5 + STRIP[1],
+}
+for name, value in drawn.items():
+    assert abs(getattr(tune_buses, name) - value) < 0.01, "tune_buses.%s is %.3f as drawn" % (name, value)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)

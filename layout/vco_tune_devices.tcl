@@ -30,9 +30,18 @@ dict set p botc 0
 dict set p viagb 100
 write_device tune_varactor sky130::sky130_fd_pr__pfet_01v8_draw $p
 
+# vmid follower
+set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
+dict set p w [size follower_w]
+dict set p nf [size follower_nf]
+dict set p l [size follower_l]
+dict set p botc 0
+dict set p viagb 100
+write_device tune_follower sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
+
 # driver devices, ring metal below for the supply rails
 foreach {name kind w} [list tune_inv_n nfet [size inverter_wn] tune_inv_p pfet [size inverter_wp] \
-        tune_level_n nfet [size level_w]] {
+        tune_pass_n nfet [size pass_w] tune_level_n nfet [size level_w]] {
     set p [sky130::sky130_fd_pr__${kind}_01v8_defaults]
     dict set p w $w
     dict set p botc 0
@@ -41,7 +50,7 @@ foreach {name kind w} [list tune_inv_n nfet [size inverter_wn] tune_inv_p pfet [
 }
 
 # mims
-foreach name {bank coupling padding gate} {
+foreach name {bank coupling padding decap control} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w [size mim_$name]
     dict set p l [size mim_$name]
@@ -49,7 +58,7 @@ foreach name {bank coupling padding gate} {
 }
 
 # resistors folded into an even number of legs, so both ends are on one side
-foreach name {bank feed tap top mid bottom} {
+foreach name {bank feed tap gate ref refb load} {
     set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
     dict set p l [size res_${name}_leg]
     dict set p nx [size res_${name}_legs]

@@ -12,6 +12,9 @@ import tank
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
+BIAS = [DECKS / "bias_block.spice"]
+TAPS = [ROOT / "benches" / "taps.spice"] + BIAS
+FIXED_BLOCK = [ROOT / "spice" / "divider_load.spice", DECKS / "fixed_block.spice"]
 
 CARRIER = 2.44e9
 OFFSET = 1e6
@@ -19,10 +22,17 @@ OFFSETS = (1e4, 1e5, 1e6, 1e7)
 CONTROL_RANGE = (0.2, 1.6)
 MID_CONTROL = 0.9
 
-# the grid reaches past the control's range by the varactor gate's largest swing
-GRID_START = -0.3
+# the control's range, and each varactor group's own curve over the control less its tap, wide
+# enough for every tap and the gate's largest swing; the group sweeps hold the control high so that
+# no tap falls below 0.2 V, where a gate under its grounded source and drain would invert
+GRID_START = 0.2
 GRID_STEP = 0.05
-GRID_POINTS = 49
+GRID_POINTS = 29
+GROUPS = 3
+GROUP_CONTROL = 1.9
+GROUP_START = -2.0
+GROUP_POINTS = 75
+KVCO_CODES = (0, 15)
 
 # the core's gate bias settles within 60 ns of a drive; ten cycles are then read
 SETTLE = 60e-9
@@ -141,18 +151,29 @@ def by_offset(rows, what):
 
 
 class Tuning:
-    """Small-signal capacitance, loss and gate coupling of the tuning network over code and control."""
+    """Small-signal capacitance, loss and gate coupling of the tuning network over code and control, with
+    each varactor group's own capacitance over its well less its gate."""
 
-    def __init__(self, rows):
+    def __init__(self, records):
         self.curves = {}
-        for code, control, capacitance, conductance, ratio in rows:
-            self.curves.setdefault(int(round(code)), []).append((control, capacitance, conductance, ratio))
+        for code, control, capacitance, conductance, *ratios in records["tune"]:
+            self.curves.setdefault(int(round(code)), []).append((control, capacitance, conductance, *ratios))
         if sorted(self.curves) != list(range(16)):
             raise BenchError("the tuning grid does not hold every code")
         for code, points in self.curves.items():
             points.sort()
             if len(points) != GRID_POINTS:
                 raise BenchError(f"code {code} has {len(points)} points, not {GRID_POINTS}")
+        self.taps = records["taps"][0]
+        self.groups = {}
+        for group, offset, capacitance in records["group"]:
+            self.groups.setdefault(int(round(group)), []).append((offset, capacitance))
+        if sorted(self.groups) != list(range(GROUPS)):
+            raise BenchError("the group curves do not hold every varactor group")
+        for group, points in self.groups.items():
+            points.sort()
+            if len(points) != GROUP_POINTS:
+                raise BenchError(f"group {group} has {len(points)} points, not {GROUP_POINTS}")
 
     def column(self, code, index):
         return [point[index] for point in self.curves[code]]
@@ -162,13 +183,34 @@ class Tuning:
         values = self.column(code, index)
         return float(tank.np.interp(control, controls, values))
 
-    def capacitance(self, code, control, peak):
-        # the gate swings by the coupling's share of half the differential peak
-        gate = self.at(code, control, 3) * peak / 2
-        return tank.swing_average(self.column(code, 0), self.column(code, 1), control, gate)
+    def capacitance(self, code, control, peak, shifts=(0.0,) * GROUPS):
+        """Capacitance seen by the fundamental: each group's curve is averaged over its own gate swing, its
+        coupling's share of half the differential peak; shifts move the groups' taps."""
+        total = self.at(code, control, 1)
+        for group in range(GROUPS):
+            offsets = [point[0] for point in self.groups[group]]
+            values = [point[1] for point in self.groups[group]]
+            gate = self.at(code, control, 3 + group) * peak / 2
+            offset = control - self.taps[group]
+            total += tank.swing_average(offsets, values, offset - shifts[group], gate)
+            total -= float(tank.np.interp(offset, offsets, values))
+        return total
 
     def conductance(self, code, control):
         return self.at(code, control, 2)
+
+
+def bus_estimate():
+    """Series loop inductance of the tuning network's tank buses, from the ports to the farthest unit, from
+    the drawn geometry. Each unit's own branch carries that unit's current alone, about 0.1 pF behind
+    some 20 pH, a change of 5e-4 in its capacitance, so the branches are left out."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    try:
+        import tune_buses
+    except ImportError as error:
+        raise BenchError(f"no bus geometry: {error}") from None
+    return tank.bus_inductance(tune_buses.TRUNK * 1e-6, tune_buses.WIDTH * 1e-6, tune_buses.THICKNESS * 1e-6,
+                               tune_buses.SPACING * 1e-6)
 
 
 def main(arguments):
@@ -183,10 +225,14 @@ def main(arguments):
 
     # tuning network over code and control
     body = (DECKS / "tune.sp").read_text()
-    for key, value in (("@POINTS@", GRID_POINTS), ("@START@", GRID_START), ("@STEP@", GRID_STEP), ("@FREQUENCY@", CARRIER)):
+    for key, value in (("@POINTS@", GRID_POINTS), ("@START@", GRID_START), ("@STEP@", GRID_STEP), ("@FREQUENCY@", CARRIER),
+                       ("@GROUP_CONTROL@", GROUP_CONTROL), ("@GROUP_START@", GROUP_START),
+                       ("@GROUP_POINTS@", GROUP_POINTS)):
         body = body.replace(key, str(value))
-    run_deck(folder, "tune", body)
-    tuning = Tuning(read_records(folder / "tune.txt", {"tune": 5})["tune"])
+    run_deck(folder, "tune", body, extra=TAPS)
+    tuning = Tuning(read_records(folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 3}))
+    bus = bus_estimate()
+    print(f"model: tank buses of the tuning network, {bus * 1e12:.1f} pH in series with it")
 
     # the loop's set point, from the detector's own known-answer deck
     body = "\n".join(line for line in (ROOT / "benches" / "detector.sp").read_text().splitlines()
@@ -200,7 +246,8 @@ def main(arguments):
 
     # operating point near the carrier, first with the fixed part left out
     coil_loss = tank.coil_admittance(CARRIER, qcoil).real
-    code = min(range(16), key=lambda c: abs(tank.oscillation_frequency(tuning.capacitance(c, MID_CONTROL, set_point), qcoil) - CARRIER))
+    code = min(range(16), key=lambda c: abs(tank.oscillation_frequency(0.0, qcoil, tuning=tuning.capacitance(c, MID_CONTROL, set_point),
+                                                                      bus=bus) - CARRIER))
     resistance = 1 / (coil_loss + tuning.conductance(code, MID_CONTROL))
 
     # tail: the largest current it gives, and its noise at the current the set point needs
@@ -225,22 +272,34 @@ def main(arguments):
                        ("@SETTLE_END@", f"{SETTLE + SWING_CYCLES / CARRIER:.6g}"), ("@SETTLE@", SETTLE)):
         body = body.replace(key, str(value))
     body = body.replace("@PEAK@", f"{peak:.6g}")
-    run_deck(folder, "fixed_swing", body, extra=[ROOT / "spice" / "divider_load.spice"])
+    run_deck(folder, "fixed_swing", body, extra=FIXED_BLOCK)
     fixed = [(value, swing_capacitance(folder / f"swing_{value:.6g}.txt", CARRIER)) for value in currents]
     fixed_capacitance = fixed[1][1]
     capacitance_per_amp = (fixed[2][1] - fixed[0][1]) / (fixed[2][0] - fixed[0][0])
 
-    def frequency(code, control, extra=0.0):
-        return tank.oscillation_frequency(tuning.capacitance(code, control, peak) + fixed_capacitance + extra, qcoil)
+    def frequency(code, control, extra=0.0, shifts=(0.0,) * GROUPS):
+        return tank.oscillation_frequency(fixed_capacitance + extra, qcoil, bus=bus,
+                                          tuning=tuning.capacitance(code, control, peak, shifts))
 
     bands = {c: (lambda control, c=c: frequency(c, control)) for c in range(16)}
     for code, control in ((15, 0.2), (15, 1.6), (0, 1.6), (0, 0.2)):
         print(f"model: code {code} at {control:g} V: {frequency(code, control) / 1e9:.4f} GHz")
     overlap = tank.overlap_percent(bands, *CONTROL_RANGE, MID_CONTROL)
     print(f"model: least overlap over codes 0 to 15, peak {peak:.3f} V, fixed part {fixed_capacitance * 1e15:.1f} fF")
+
+    # kvco over the control's range at the band's ends, on the swing-averaged curves
+    controls = [CONTROL_RANGE[0] + GRID_STEP * index for index in range(GRID_POINTS)]
+    ratios = []
+    for c in KVCO_CODES:
+        curve = [frequency(c, control) for control in controls]
+        slopes = tank.np.diff(curve) / GRID_STEP
+        ratios.append(tank.kvco_ratio(controls, curve))
+        print(f"model: code {c} kvco from {slopes.min() / 1e6:.1f} to {slopes.max() / 1e6:.1f} MHz/V, ratio {ratios[-1]:.3f}")
     if bands_only:
         print(f"overlap_pct = {overlap:.6g}")
         print(f"amplitude_v = {peak:.6g}")
+        print(f"kvco_ratio = {max(ratios):.6g}")
+        print(f"bus_inductance_ph = {bus * 1e12:.6g}")
         return
 
     # operating point at the carrier
@@ -248,27 +307,43 @@ def main(arguments):
     low, high = (frequency(code, control) - CARRIER for control in CONTROL_RANGE)
     control = brentq(lambda v: frequency(code, v) - CARRIER, *CONTROL_RANGE) if low < 0 < high else MID_CONTROL
     carrier = frequency(code, control)
-    capacitance = tuning.capacitance(code, control, peak) + fixed_capacitance
+    tuning_capacitance = tuning.capacitance(code, control, peak)
     step = 0.02
     kvco = (frequency(code, min(control + step, CONTROL_RANGE[1])) - frequency(code, max(control - step, CONTROL_RANGE[0]))) \
         / (min(control + step, CONTROL_RANGE[1]) - max(control - step, CONTROL_RANGE[0]))
-    kcurrent = (tank.oscillation_frequency(capacitance + capacitance_per_amp * current * 0.01, qcoil) - carrier) / (current * 0.01)
+    kcurrent = (frequency(code, control, extra=capacitance_per_amp * current * 0.01) - carrier) / (current * 0.01)
 
     # core, loop and buffer's noise at the operating current, small signal at their bias
     body = (DECKS / "fixed.sp").read_text()
-    body = body.replace("@CURRENTS@", f"{current:.6g}").replace("@FREQUENCY@", str(CARRIER))
-    run_deck(folder, "fixed", body, extra=[ROOT / "spice" / "divider_load.spice"])
-    records = read_records(folder / "fixed.txt", {"fixed": 4, "fixed_noise": 2})
-    fixed_noise = records["fixed_noise"][0][1] * records["fixed"][0][3] ** 2
+    body = body.replace("@CURRENT@", f"{current:.6g}").replace("@FREQUENCY@", str(CARRIER))
+    run_deck(folder, "fixed", body, extra=FIXED_BLOCK)
+    records = read_records(folder / "fixed.txt", {"fixed_y": 1, "fixed_noise": 1})
+    fixed_noise = records["fixed_noise"][0][0] * records["fixed_y"][0][0] ** 2
 
     # tuning network's noise at that point
     body = (DECKS / "tune_noise.sp").read_text()
     body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
     body = body.replace("@FREQUENCY@", str(CARRIER))
-    run_deck(folder, "tune_noise", body)
-    records = read_records(folder / "tune_noise.txt", {"tune_tank_y": 1, "tune_tank_noise": 1, "gate_noise": 2})
+    run_deck(folder, "tune_noise", body, extra=BIAS)
+    records = read_records(folder / "tune_noise.txt",
+                           {"tune_tank_y": 1, "tune_tank_noise": 1, "gate_noise_single": 3, "gate_noise_pair": 3})
     tune_noise = records["tune_tank_noise"][0][0] * records["tune_tank_y"][0][0] ** 2
-    gate_noises = by_offset(records["gate_noise"], "the varactor gate's noise")
+
+    # a group's gates share their tap's noise and each has its feed's own, so the frequency moves by
+    # k (tap + (feed p + feed n) / 2): k^2 (single - pair / 4), with pair = 2 feed
+    gate_noises = []
+    for group in range(GROUPS):
+        single, pair = (by_offset([row[1:] for row in records[kind] if round(row[0]) == group], f"group {group}'s {kind}")
+                        for kind in ("gate_noise_single", "gate_noise_pair"))
+        gate_noises.append({offset: single[offset] - pair[offset] / 4 for offset in OFFSETS})
+
+    # each group's kvco, through its gate: the frequency's change with its tap
+    step = 0.01
+    group_kvco = []
+    for group in range(GROUPS):
+        shifts = [step if index == group else 0.0 for index in range(GROUPS)]
+        group_kvco.append((frequency(code, control, shifts=shifts) - frequency(code, control, shifts=[-x for x in shifts]))
+                          / (2 * step))
 
     # white noise across the tank, the tail's noise at twice the carrier commutated by the core
     terms = {
@@ -280,11 +355,11 @@ def main(arguments):
 
     def frequency_terms(offset):
         return {
-            "varactor feeds through kvco": kvco ** 2 * gate_noises[offset] / 2,
+            "varactor taps and feeds through each group's kvco": sum(k ** 2 * noises[offset] for k, noises in zip(group_kvco, gate_noises)),
             "tail near the carrier through its frequency sensitivity": kcurrent ** 2 * tail_offsets[offset],
         }
 
-    slope = tank.susceptance_slope(carrier, capacitance, qcoil)
+    slope = tank.susceptance_slope(carrier, fixed_capacitance, qcoil, tuning=tuning_capacitance, bus=bus)
     spectrum = {offset: tank.phase_noise(offset, peak, slope, sum(terms.values()), frequency_terms(offset).values())
                 for offset in OFFSETS}
     noise = spectrum[OFFSET]
@@ -292,6 +367,7 @@ def main(arguments):
         print(f"model: {name}: {value:.3g} A^2/Hz, alone {tank.phase_noise(OFFSET, peak, slope, value, []):.1f} dBc/Hz")
     for name, value in frequency_terms(OFFSET).items():
         print(f"model: {name}: {value:.3g} Hz^2/Hz, alone {10 * math.log10(value / (2 * OFFSET ** 2)):.1f} dBc/Hz")
+    print(f"model: group kvco " + ", ".join(f"{k / 1e6:.1f}" for k in group_kvco) + " MHz/V")
     print(f"model: code {code} at {control:.3f} V, {carrier / 1e9:.4f} GHz, kvco {kvco / 1e6:.1f} MHz/V, "
           f"{kcurrent * 1e-3 / 1e6:.3f} MHz/mA of tail")
 
@@ -322,6 +398,8 @@ def main(arguments):
         print(f"model: code {int(round(code))} at {control:g} V: {modelled / 1e9:.4f} GHz against {measured / 1e9:.4f} GHz")
 
     print(f"overlap_pct = {overlap:.6g}")
+    print(f"kvco_ratio = {max(ratios):.6g}")
+    print(f"bus_inductance_ph = {bus * 1e12:.6g}")
     print(f"pn_dbc = {noise:.6g}")
     print(f"f_err_pct = {max(errors):.6g}")
     print(f"amplitude_v = {peak:.6g}")

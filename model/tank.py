@@ -39,25 +39,67 @@ def swing_average(controls, capacitances, control, gate_amplitude, points=64):
     return float(np.sum(curve * weight) / np.sum(weight))
 
 
-def oscillation_frequency(capacitance, qcoil, coil=coil_admittance, low=1.0e9, high=4.0e9):
-    """Frequency where the coil resonates with the circuit's differential capacitance."""
-    if not capacitance > 0:
-        raise ValueError(f"capacitance {capacitance} F is not positive")
+def circuit_susceptance(frequency, capacitance, tuning=0.0, bus=0.0):
+    """Susceptance of the fixed capacitance and of the tuning network behind its buses' series inductance."""
+    omega = 2 * math.pi * frequency
+    return omega * capacitance + omega * tuning / (1 - omega ** 2 * bus * tuning)
+
+
+def oscillation_frequency(capacitance, qcoil, coil=coil_admittance, low=1.0e9, high=4.0e9, tuning=0.0, bus=0.0):
+    """Frequency where the coil resonates with the circuit's differential capacitance.
+
+    capacitance sits across the tank's ports; tuning, if given, sits behind a series inductance bus.
+    """
+    if not capacitance + tuning > 0 or capacitance < 0 or tuning < 0 or bus < 0:
+        raise ValueError(f"capacitances {capacitance} and {tuning} F and bus {bus} H must not be negative")
 
     def susceptance(frequency):
-        return coil(frequency, qcoil).imag + 2 * math.pi * frequency * capacitance
+        return coil(frequency, qcoil).imag + circuit_susceptance(frequency, capacitance, tuning, bus)
 
     return brentq(susceptance, low, high, xtol=1.0)
 
 
-def susceptance_slope(frequency, capacitance, qcoil, coil=coil_admittance):
+def susceptance_slope(frequency, capacitance, qcoil, coil=coil_admittance, tuning=0.0, bus=0.0):
     """d Im(Y) / d omega of the whole tank at its resonance; 2 C for an ideal LC."""
     step = frequency * 1e-4
 
     def susceptance(f):
-        return coil(f, qcoil).imag + 2 * math.pi * f * capacitance
+        return coil(f, qcoil).imag + circuit_susceptance(f, capacitance, tuning, bus)
 
     return (susceptance(frequency + step) - susceptance(frequency - step)) / (2 * 2 * math.pi * step)
+
+
+MU0 = 4e-7 * math.pi
+
+
+def bus_inductance(length, width, thickness, spacing):
+    """Loop inductance of two parallel bars carrying opposite currents, from the partial self and mutual
+    inductances of straight rectangular conductors (Grover), all in metres."""
+    if min(length, width, thickness, spacing) <= 0:
+        raise ValueError("length, width, thickness and spacing must be positive")
+    if spacing <= width:
+        raise ValueError(f"spacing {spacing} m between centres leaves no gap for bars {width} m wide")
+    scale = MU0 * length / (2 * math.pi)
+    size = width + thickness
+    self_inductance = scale * (math.log(2 * length / size) + 0.5 + 0.2235 * size / length)
+    ratio = length / spacing
+    mutual = scale * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    return 2 * (self_inductance - mutual)
+
+
+def kvco_ratio(controls, frequencies):
+    """Largest over least slope of a tuning curve; the curve must rise everywhere."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape or len(controls) < 3:
+        raise ValueError("a tuning curve needs at least three points of control and frequency")
+    if np.any(np.diff(controls) <= 0):
+        raise ValueError("controls must rise")
+    slopes = np.diff(frequencies) / np.diff(controls)
+    if slopes.min() <= 0:
+        worst = controls[int(np.argmin(slopes))]
+        raise ValueError(f"the frequency does not rise with the control from {worst:.3g} V")
+    return float(slopes.max() / slopes.min())
 
 
 def overlap_percent(bands, low_control, high_control, mid_control):

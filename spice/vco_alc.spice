@@ -1,6 +1,6 @@
-.subckt vco_alc tankp tankn en vsteer ibn vdd vss
-* set point, always on; the amplifier's inputs are tied to its branch nodes here
-xref vbrep vbdet refa refb refa refb ibn vdd vss vco_alc_ref
+.subckt vco_alc tankp tankn en vsteer ibn vdd vss vtap0 vtap1 vtap2
+* set point and varactor taps, always on; the amplifier's inputs are tied to its branch nodes here
+xref vbrep vbdet refa refb refa refb ibn vdd vss vtap0 vtap1 vtap2 vco_alc_ref
 
 * the tank's common-mode step at enable reaches the string through the coupling caps; these keep the set point steady
 xcset vbrep vbdet sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -77,8 +77,8 @@ xmhd end enbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnhd end enbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt vco_alc_ref vbrep vbdet nodea nodeb ampa ampb ibn vdd vss
-* mirror of 8/8 units at 1 uA: four in each core branch, five into the string
+.subckt vco_alc_ref vbrep vbdet nodea nodeb ampa ampb ibn vdd vss vtap0 vtap1 vtap2
+* mirror of 8/8 units at 0.55 uA: four in each core branch, five into the set-point string, eight into the tap string
 * xm3 sets the set point one for one, so the units are long for matching
 xm1 nodea gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xm2 nodeb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -87,10 +87,13 @@ xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * v_be branch; every resistor is res_high_po, so that the set point is a ratio of like resistors
 xq1 vss vss nodea sky130_fd_pr__pnp_05v5_W3p40L3p40
-xr2a nodea vss vss sky130_fd_pr__res_high_po w=0.35 l=290
+xr2a nodea vss vss sky130_fd_pr__res_high_po w=0.35 l=580
 
 * delta v_be branch, eight units
-xr1 nodeb emitter vss sky130_fd_pr__res_high_po w=0.35 l=35.5
+* r2a/r1 of 11.0 gives the taps their least spread over corners and supply, just above the zero-tc ratio of
+* about 10.6; the resistors are twice their first length so that the units run at 0.55 uA, where the tap
+* string's top unit still saturates with 0.2 V across it at 125 C
+xr1 nodeb emitter vss sky130_fd_pr__res_high_po w=0.35 l=52.73
 xq2a vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2b vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2c vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -100,11 +103,26 @@ xq2f vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2g vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2h vss vss emitter sky130_fd_pr__pnp_05v5_W3p40L3p40
 * 5% short of xr2a: with the junctions off the amplifier then sees nodeb below nodea and raises the current
-xr2b nodeb vss vss sky130_fd_pr__res_high_po w=0.35 l=275
+xr2b nodeb vss vss sky130_fd_pr__res_high_po w=0.35 l=550
 
 * set point across r3, the detector's bias below it; r3 places the balance at 0.80 V
-xr3 vbrep vbdet vss sky130_fd_pr__res_high_po w=0.35 l=56.3
-xr4 vbdet vss vss sky130_fd_pr__res_high_po w=0.35 l=194
+xr3 vbrep vbdet vss sky130_fd_pr__res_high_po w=0.35 l=100.78
+xr4 vbdet vss vss sky130_fd_pr__res_high_po w=0.35 l=345.42
+
+* varactor taps, about 4.4 uA into a string of like resistors, so that each tap is a resistor ratio
+* times a current flat over temperature; the top tap at 1.40 V leaves its mirror 0.22 V at 1.62 V, and
+* the units are 16/16 so that their mismatch moves the top tap by about 35 mV at 3 sigma
+xmt0 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt1 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt2 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt3 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt4 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt5 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt6 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmt7 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrt2 vtap2 vtap1 vss sky130_fd_pr__res_high_po w=0.35 l=153.65
+xrt1 vtap1 vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=17.56
+xrt0 vtap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=136.08
 
 * amplifier, lvt nmos pair for an input common mode down to 0.5 V; wide, so that its tail keeps
 * its drain-source voltage at 125 C

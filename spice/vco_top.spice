@@ -1,9 +1,14 @@
 .subckt vco_top vdd vss en iref vctrl b0 b1 b2 b3 tankp tankn outp outn
 xcore tail tankp tankn vss vco_core
-xtune tankp tankn vctrl b0 b1 b2 b3 vdd vss vco_tune
+xtune tunep tunen vctrl b0 b1 b2 b3 vdd vss vtap0 vtap1 vtap2 vco_tune
 xtail vdd vss iref en vsteer tail ibn vco_tail
-xalc tankp tankn en vsteer ibn vdd vss vco_alc
+xalc tankp tankn en vsteer ibn vdd vss vtap0 vtap1 vtap2 vco_alc
 xbuf tankp tankn outp outn ibn en vdd vss vco_buf
+
+* the tuning network's tank buses, the model's closed-form estimate of their loop inductance from the
+* ports to the farthest bank unit, half a side; magic extracts no inductance
+lbusp tankp tunep 20p
+lbusn tankn tunen 20p
 
 * estimated wire loads of the undrawn blocks; the tank's wiring comes from the extracted core and
 * tuning network, which abut at their tank ports

@@ -22,7 +22,7 @@ def test_lc_frequency():
 
 def test_susceptance_slope_of_lc_is_twice_c():
     f = tank.oscillation_frequency(2e-12, 6, coil=ideal_inductor(2e-9))
-    assert tank.susceptance_slope(f, 2e-12, 6, coil=ideal_inductor(2e-9)) == pytest.approx(4e-12, rel=1e-4)
+    assert tank.susceptance_slope(f, 2e-12, 6, coil=ideal_inductor(2e-9)) == pytest.approx(4e-12, rel=1e-4, abs=0)
 
 
 def test_coil_frequency_falls_with_capacitance():
@@ -139,8 +139,8 @@ def test_fundamental_capacitance_of_a_lossy_capacitor():
     voltage = 0.8 * np.sin(omega * time)
     # 300 fF with 5 mS of negative conductance and a third harmonic that the fundamental ignores
     current = 300e-15 * 0.8 * omega * np.cos(omega * time) - 5e-3 * voltage + 1e-3 * np.sin(3 * omega * time)
-    assert tank.fundamental_capacitance(time, voltage, current, frequency) == pytest.approx(300e-15, rel=1e-3)
-    assert tank.fundamental_capacitance(time, voltage, -current, frequency) == pytest.approx(-300e-15, rel=1e-3)
+    assert tank.fundamental_capacitance(time, voltage, current, frequency) == pytest.approx(300e-15, rel=1e-3, abs=0)
+    assert tank.fundamental_capacitance(time, voltage, -current, frequency) == pytest.approx(-300e-15, rel=1e-3, abs=0)
 
 
 def test_fundamental_capacitance_refuses_a_part_cycle():
@@ -157,3 +157,102 @@ def test_swing_capacitance_refuses_a_garbled_file(tmp_path):
         bench.swing_capacitance(path, 2.44e9)
     with pytest.raises(bench.BenchError):
         bench.swing_capacitance(tmp_path / "none.txt", 2.44e9)
+
+
+def test_bus_inductance_of_long_bars():
+    # far longer than their spacing, two bars tend to (mu0 l / pi)(ln(d / (w + t)) + 1.5 - d / l)
+    length, width, thickness, spacing = 10e-3, 4e-6, 1e-6, 50e-6
+    expected = 4e-7 * length * (math.log(spacing / (width + thickness)) + 1.5 - spacing / length)
+    assert tank.bus_inductance(length, width, thickness, spacing) == pytest.approx(expected, rel=2e-3, abs=0)
+    assert expected == pytest.approx(15.19e-9, rel=2e-3, abs=0)
+
+
+def test_bus_inductance_grows_with_spacing_and_length():
+    short = tank.bus_inductance(60e-6, 4e-6, 1.26e-6, 10e-6)
+    assert short == pytest.approx(48.06e-12, rel=1e-3, abs=0)
+    assert tank.bus_inductance(120e-6, 4e-6, 1.26e-6, 10e-6) > 2 * short
+    assert tank.bus_inductance(60e-6, 4e-6, 1.26e-6, 20e-6) > short
+
+
+@pytest.mark.parametrize("geometry", [(0, 4e-6, 1e-6, 10e-6), (60e-6, 4e-6, 1e-6, -1e-6), (60e-6, 10e-6, 1e-6, 8e-6)])
+def test_bus_inductance_refuses_bad_geometry(geometry):
+    with pytest.raises(ValueError):
+        tank.bus_inductance(*geometry)
+
+
+def test_bus_inductance_in_series_with_the_tuning_network():
+    # 1 pF behind 100 pH at 2.5 GHz looks like 1 pF / (1 - w^2 L C)
+    omega = 2 * math.pi * 2.5e9
+    expected = omega * 1e-12 / (1 - omega ** 2 * 100e-12 * 1e-12)
+    assert tank.circuit_susceptance(2.5e9, 0.0, 1e-12, 100e-12) == pytest.approx(expected, rel=1e-9, abs=0)
+    assert expected / (omega * 1e-12) == pytest.approx(1.0253, rel=1e-3)
+    lone = tank.oscillation_frequency(2e-12, 6, coil=ideal_inductor(2e-9))
+    behind = tank.oscillation_frequency(1e-12, 6, coil=ideal_inductor(2e-9), tuning=1e-12, bus=40e-12)
+    assert behind < lone
+
+
+def test_kvco_ratio_known_answer_in_both_orders():
+    controls = [0.2, 0.6, 1.0, 1.4]
+    # slopes of 30, 60 and 90 MHz/V
+    rising = [2.40e9, 2.412e9, 2.436e9, 2.472e9]
+    assert tank.kvco_ratio(controls, rising) == pytest.approx(3.0)
+    # the same slopes in the other order
+    falling = [2.40e9, 2.436e9, 2.460e9, 2.472e9]
+    assert tank.kvco_ratio(controls, falling) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("controls, frequencies", [
+    ([0.2, 0.6, 1.0], [2.40e9, 2.41e9, 2.405e9]),
+    ([0.2, 0.6, 1.0], [2.40e9, 2.40e9, 2.41e9]),
+    ([0.2, 0.6], [2.40e9, 2.41e9]),
+    ([0.2, 0.6, 1.0], [2.40e9, 2.41e9]),
+    ([0.6, 0.2, 1.0], [2.40e9, 2.41e9, 2.42e9]),
+])
+def test_kvco_ratio_refuses_folds_and_garbled_curves(controls, frequencies):
+    with pytest.raises(ValueError):
+        tank.kvco_ratio(controls, frequencies)
+
+
+def tuning_records(ratio, group_curve):
+    # group_curve(group, offset) gives each group's capacitance over its well less its gate
+    records = {"taps": [[0.6, 0.7, 1.4]], "tune": [], "group": []}
+    for code in range(16):
+        for index in range(bench.GRID_POINTS):
+            control = bench.GRID_START + bench.GRID_STEP * index
+            records["tune"].append([code, control, 2e-12, 1e-4, ratio, ratio, ratio])
+    for group in range(bench.GROUPS):
+        for index in range(bench.GROUP_POINTS):
+            offset = bench.GROUP_START + bench.GRID_STEP * index
+            records["group"].append([group, offset, group_curve(group, offset)])
+    return records
+
+
+def test_tuning_averages_each_group_over_its_own_swing():
+    # group 0's curve steps down by 10 fF at 0.1 V past its tap; the others are flat
+    def step(group, offset):
+        return 20e-15 if group == 0 and offset < 0.1 else 10e-15
+
+    # no swing keeps the small-signal total, and so does a line
+    assert bench.Tuning(tuning_records(0.0, step)).capacitance(0, 0.8, 0.8) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    line = bench.Tuning(tuning_records(0.8, lambda group, offset: 1e-15 * offset))
+    assert line.capacitance(0, 0.8, 0.8) == pytest.approx(2e-12, rel=1e-9, abs=0)
+
+    # group 0 alone moves, by its own curve averaged over a 0.32 V swing (0.8 of half the 0.8 V peak)
+    # about its offset from its own 0.6 V tap, on both sides of its step
+    tuning = bench.Tuning(tuning_records(0.8, step))
+    offsets = [bench.GROUP_START + bench.GRID_STEP * index for index in range(bench.GROUP_POINTS)]
+    values = [step(0, offset) for offset in offsets]
+    for control in (0.86, 0.54):
+        expected = tank.swing_average(offsets, values, control - 0.6, 0.32) - float(np.interp(control - 0.6, offsets, values))
+        assert abs(expected) > 1e-15
+        assert tuning.capacitance(0, control, 0.8) - 2e-12 == pytest.approx(expected, rel=1e-6, abs=0)
+    # a swing twice as large, as if the whole peak reached the gate, gives another answer
+    wrong = tank.swing_average(offsets, values, 0.26, 0.64) - float(np.interp(0.26, offsets, values))
+    assert tuning.capacitance(0, 0.86, 0.8) - 2e-12 != pytest.approx(wrong, rel=0.05, abs=0)
+
+
+def test_tuning_refuses_a_missing_group(tmp_path):
+    records = tuning_records(0.8, lambda group, offset: 10e-15)
+    records["group"] = [row for row in records["group"] if row[0] != 2]
+    with pytest.raises(bench.BenchError):
+        bench.Tuning(records)

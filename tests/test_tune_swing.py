@@ -40,7 +40,7 @@ def run(path, *options):
 def test_known_capacitance_and_loss_are_separated(tmp_path):
     time, points = tune_swing.read_points(str(write_points(tmp_path / "t.txt", [1.3e-12, 0.65e-12])))
     values = [tune_swing.capacitance(time, voltage, current) for voltage, current in points.values()]
-    assert values == pytest.approx([1.3e-12, 0.65e-12], rel=2e-3)
+    assert values == pytest.approx([1.3e-12, 0.65e-12], rel=2e-3, abs=0)
 
 
 def test_falling_curve_gives_positive_least_drop(tmp_path):
@@ -60,7 +60,7 @@ def test_a_fold_back_anywhere_is_negative(tmp_path, capacitances):
 def test_sign_of_the_current_matters(tmp_path):
     time, points = tune_swing.read_points(str(write_points(tmp_path / "t.txt", [1.0e-12, 1.0e-12])))
     voltage, current = points["0"]
-    assert tune_swing.capacitance(time, voltage, -current) == pytest.approx(-1.0e-12, rel=2e-3)
+    assert tune_swing.capacitance(time, voltage, -current) == pytest.approx(-1.0e-12, rel=2e-3, abs=0)
 
 
 def test_missing_file_fails(tmp_path):

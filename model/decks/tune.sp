@@ -1,4 +1,5 @@
-* tuning network admittance over code and control
+* tuning network admittance over code and control, and each varactor group's own c-v; the taps are held
+* by sources at the levels that the loop block's string gives at this corner
 .param supply={vdd} code=0
 vsupply vdd 0 {supply}
 
@@ -7,7 +8,7 @@ vb1 b1 0 {supply*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 {supply*(floor(code/4)-2*floor(code/8))}
 vb3 b3 0 {supply*floor(code/8)}
 vcontrol vctrl 0 0.9
-xdut tankp tankn vctrl b0 b1 b2 b3 vdd 0 vco_tune
+xdut tankp tankn vctrl b0 b1 b2 b3 vdd 0 vtap0 vtap1 vtap2 vco_tune
 
 * differential drive about a common mode that the mims block
 vcm cm 0 0.5
@@ -16,6 +17,18 @@ vdriven cm tankn dc 0 ac 0.5
 
 .control
 set num_threads=1
+op
+let taps = vector(3)
+let taps[0] = v(biastap0)
+let taps[1] = v(biastap1)
+let taps[2] = v(biastap2)
+set levels = ( $&taps )
+echo "taps $levels[1] $levels[2] $levels[3]" >> tune.txt
+destroy all
+alter vtap0source dc = $levels[1]
+alter vtap1source dc = $levels[2]
+alter vtap2source dc = $levels[3]
+
 let code = 0
 while code <= 15
   alterparam code = $&code
@@ -28,12 +41,35 @@ while code <= 15
     let y = -i(vdrivep)
     let c = real(imag(y) / (2 * pi * @FREQUENCY@))
     let g = real(real(y))
-    let ratio = real(mag(v(xdut.gatep))) / 0.5
-    echo "tune $&code $&control $&c $&g $&ratio" >> tune.txt
+    let ratio0 = real(mag(v(xdut.gate0p))) / 0.5
+    let ratio1 = real(mag(v(xdut.gate1p))) / 0.5
+    let ratio2 = real(mag(v(xdut.gate2p))) / 0.5
+    echo "tune $&code $&control $&c $&g $&ratio0 $&ratio1 $&ratio2" >> tune.txt
     destroy
     let k = k + 1
   end
   let code = code + 1
+end
+
+* each group alone: its tap swept with the control held, so that only its capacitance moves with
+* the control less its tap
+alterparam code = 0
+reset
+alter vcontrol dc = @GROUP_CONTROL@
+foreach group 0 1 2
+  let k = 0
+  while k < @GROUP_POINTS@
+    let offset = @GROUP_START@ + k * @STEP@
+    let level = @GROUP_CONTROL@ - offset
+    alter vtap{$group}source dc = $&level
+    ac lin 1 @FREQUENCY@ @FREQUENCY@
+    let c = real(imag(-i(vdrivep)) / (2 * pi * @FREQUENCY@))
+    echo "group $group $&offset $&c" >> tune.txt
+    destroy
+    let k = k + 1
+  end
+  let index = $group + 1
+  alter vtap{$group}source dc = $levels[$&index]
 end
 .endc
 .end
