@@ -77,8 +77,12 @@ end
 if failed = 0
   let f_low = tran1.f
   let f_high = tran3.f
+  let f_15_high = tran2.f
+  let f_0_low = tran4.f
   echo "f_low_ghz = $&f_low"
   echo "f_high_ghz = $&f_high"
+  echo "f_15_high_ghz = $&f_15_high"
+  echo "f_0_low_ghz = $&f_0_low"
 else
   echo "freq: $&failed cases did not oscillate through 50 cycles"
 end

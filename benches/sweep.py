@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-import argparse
-import sys
-
 from records import read_lines
 
 CONTROLS = [round(0.2 + 0.1 * k, 1) for k in range(15)]
 
 
-def read_sweep(path):
-    """Frequency at each control of the 0.1 V staircase, in order."""
+def read_rows(path):
+    """Rows of control and frequency under a 'control f_hz' header."""
     path, lines = read_lines(path)
     if not lines or lines[0].split() != ["control", "f_hz"]:
         raise ValueError(f"{path}: the header must be 'control f_hz'")
@@ -24,9 +21,22 @@ def read_sweep(path):
         if not frequency > 0:
             raise ValueError(f"{path}: line {number} has no frequency")
         points.append((round(control, 1), frequency))
-    if [control for control, _ in points] != CONTROLS:
-        raise ValueError(f"{path}: the controls are not 0.2 to 1.6 V in 0.1 V steps")
+    if not points:
+        raise ValueError(f"{path}: no point")
     return points
+
+
+def curve(points, where="the sweep"):
+    """The points of one code sorted by control; they must be 0.2 to 1.6 V in 0.1 V steps, once each."""
+    points = sorted(points)
+    if [control for control, _ in points] != CONTROLS:
+        raise ValueError(f"{where}: the controls are not 0.2 to 1.6 V in 0.1 V steps, once each")
+    return points
+
+
+def read_sweep(path):
+    """A whole curve from one file, in any order."""
+    return curve(read_rows(path), str(path))
 
 
 def least_step(points):
@@ -34,20 +44,6 @@ def least_step(points):
     return min(second - first for (_, first), (_, second) in zip(points, points[1:]))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("file")
-    arguments = parser.parse_args(argv)
-    try:
-        points = read_sweep(arguments.file)
-    except ValueError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
-    print(f"least_step_mhz = {least_step(points) / 1e6:.6g}")
-    print(f"f_low_ghz = {points[0][1] / 1e9:.6g}")
-    print(f"f_high_ghz = {points[-1][1] / 1e9:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def slopes(points):
+    """Frequency's rise per volt over each 0.1 V step."""
+    return [(second - first) / (c2 - c1) for (c1, first), (c2, second) in zip(points, points[1:])]

@@ -37,13 +37,13 @@ environment = dict(os.environ)
 for name, value in SIZES.items():
     environment["TUNE_" + name.upper()] = str(value)
 
-# resistors fold into an even number of legs, twenty for the longest, ten for the others and two for the
-# short one; magic extracts the ten- and two-leg ones short of the legs' sum and the twenty-leg ones a
-# little long, by these lengths in um, read from its extraction of each. Legs sit on the 5 nm grid, and
-# the error moves with the leg's last digit (a twenty-leg one came out 1.69 um short on a 10 nm leg), so
-# check the extraction after any change of length.
-LEGS = {"bank": 10, "feed": 20, "tap": 2, "gate": 20, "ref": 10, "refb": 20, "load": 10}
-SHORTFALL = {"bank": 2.99, "feed": -0.06, "tap": 3.85, "gate": -0.06, "ref": 2.99, "refb": -0.06, "load": 2.99}
+# resistors fold into an even number of legs, twenty for the longest, twelve for the bank's to keep the
+# unit short, ten for the others and two for the short one; magic extracts the ten-, twelve- and two-leg
+# ones short of the legs' sum and the twenty-leg ones a little long, by these lengths in um, read from its
+# extraction of each. Legs sit on the 5 nm grid, and the error moves with the leg's last digit (a
+# twenty-leg one came out 1.69 um short on a 10 nm leg), so check the extraction after any change of length.
+LEGS = {"bank": 12, "feed": 20, "tap": 2, "gate": 20, "ref": 10, "refb": 20, "load": 10}
+SHORTFALL = {"bank": 2.68, "feed": -0.06, "tap": 3.85, "gate": -0.06, "ref": 2.99, "refb": -0.06, "load": 2.99}
 for name, legs in LEGS.items():
     environment["TUNE_RES_%s_LEGS" % name.upper()] = str(legs)
     leg = round((SIZES["res_" + name] + SHORTFALL[name]) / legs / 0.005) * 0.005
@@ -163,21 +163,22 @@ def contact_end(cell, box):
 
 
 # bank unit: tank mim, switch, tank mim, with the bias resistors beside the switch; p on the left
-RES_X = 10.55
+RES_X = 9.72
+RES_Y = -0.705
 MIM_X = 19.3
 P_BAR = (0.3, 1.6)
 LEVEL_BAR = (-4.05, -3.55)
 GATE_STRAP = (2.66, 2.98)
 VSS_RING = 3.285
-# the mims' plates and the resistors' implants set the pitch; capm wants 1.2 um from its met3 to other
-# met3, and 1.34 um from the cap itself
-UNIT_PITCH = 10.0
+# the mims' plates set the pitch; capm wants 1.2 um from its met3 to other met3, and 1.34 um from the cap
+# itself. The bank's resistors are placed low to keep their heads on the level bar.
+UNIT_PITCH = 9.6
 STACK = (11.81, 13.11)
 
 unit = layout.create_cell("tune_unit")
 place(unit, "tune_switch", 0, 0)
-left = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", -RES_X, 0, flip_x=True))
-right = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", RES_X, 0))
+left = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", -RES_X, RES_Y, flip_x=True))
+right = resistor_ends("tune_res_bank", place(unit, "tune_res_bank", RES_X, RES_Y))
 place(unit, "tune_mim_bank", -MIM_X, 0, flip_x=True)
 place(unit, "tune_mim_bank", MIM_X, 0)
 
@@ -269,12 +270,33 @@ def lane_y(slot):
 
 
 LANE_HALF = 0.5
+NECK_HALF = 0.35
 
 # tank pair on met5 up the axis, tankp on the left; sign -1 is the p side and +1 the n side
 STRIP = (tune_buses.GAP / 2, tune_buses.GAP / 2 + tune_buses.WIDTH)
 STUB_HALF = tune_buses.STUB_WIDTH / 2
+HEAD_HALF = 1.6
 BANK_PLATE = MIM_X + 4.43
 STUB_END = BANK_PLATE + 1.47
+PLATE_CLEAR = BANK_PLATE - 0.9
+
+
+# unit branches run in the gaps between the units' mims, clear of the top plates, which would otherwise
+# load the tank. Two units share a branch, paired outward from the ports, and the padding lane takes the
+# gap beside the centre unit on one side, so that side pairs from the next unit out.
+def branches(sign):
+    rows = []
+    for step in (sign, -sign):
+        first = CENTRE if step == sign else CENTRE + step
+        slots = list(range(first, CENTRE + step * (CENTRE + 1), step))
+        for index in range(0, len(slots), 2):
+            pair = slots[index:index + 2]
+            y = SLOT_Y[pair[-1]] - step * UNIT_PITCH / 2
+            rows.append((y, pair))
+    return rows
+
+
+BRANCHES = {sign: branches(sign) for sign in (-1, 1)}
 
 
 def span(sign, d0, d1):
@@ -287,17 +309,21 @@ def via4(sign, d0, y, rows):
         top.shapes(layer["via4"]).insert(db.DBox(x0, y + row, x1, y + row + 0.8))
 
 
+# narrow between the top plates, full width past them for the vias
 def stub(sign, y, pad_end, reach=STUB_END):
-    x0, x1 = span(sign, STRIP[1], reach)
+    x0, x1 = span(sign, STRIP[1], PLATE_CLEAR)
     rect(top, "met5", x0, y - STUB_HALF, x1, y + STUB_HALF)
+    x0, x1 = span(sign, PLATE_CLEAR, reach)
+    rect(top, "met5", x0, y - HEAD_HALF, x1, y + HEAD_HALF)
     x0, x1 = span(sign, BANK_PLATE, pad_end)
-    rect(top, "met4", x0, y - STUB_HALF, x1, y + STUB_HALF)
+    rect(top, "met4", x0, y - HEAD_HALF, x1, y + HEAD_HALF)
     via4(sign, STUB_END - 1.13, y, (-1.2, 0.4))
 
 
 for sign in (-1, 1):
+    ys = [y for y, _ in BRANCHES[sign]]
     x0, x1 = span(sign, STRIP[0], STRIP[1])
-    rect(top, "met5", x0, SLOT_Y[0] - STUB_HALF, x1, SLOT_Y[-1] + STUB_HALF)
+    rect(top, "met5", x0, min(ys) - STUB_HALF, x1, max(ys) + STUB_HALF)
 
 # tank ports on the pair at the centre unit
 for sign, name in ((-1, "TANKP"), (1, "TANKN")):
@@ -346,31 +372,38 @@ BAND["vtap0"] = BAND["vtap1"] + 1.4
 BAND["vctrl"] = BAND["vtap0"] + 1.4
 BAND_HALF = 0.4
 
-# slots whose stub reaches a coupling mim's bottom-plate strip as well
+# branches that reach a coupling mim's bottom-plate strip as well; the centre unit's branch goes on to
+# the padding mim instead
 coupled = {}
-for k, y in mim_y.items():
-    coupled[k] = [s for s, ys in enumerate(SLOT_Y) if abs(ys - y) + STUB_HALF <= 10.64]
-    assert coupled[k], "coupling mim %d has no stub" % k
-coupled_slots = {s for slots in coupled.values() for s in slots}
 for sign in (-1, 1):
-    for slot, y in enumerate(SLOT_Y):
-        if slot == CENTRE:
-            continue
-        stub(sign, y, SIDE - 10.93 if slot in coupled_slots else STUB_END)
+    for k, y in mim_y.items():
+        coupled[sign, k] = [yb for yb, slots in BRANCHES[sign]
+                            if abs(yb - y) + HEAD_HALF <= 10.64 and CENTRE not in slots]
+        assert coupled[sign, k], "coupling mim %d has no branch" % k
+    linked = {yb for (side, k), ys in coupled.items() if side == sign for yb in ys}
+    for y, slots in BRANCHES[sign]:
+        if CENTRE not in slots:
+            stub(sign, y, SIDE - 10.93 if y in linked else STUB_END)
 
-# padding mims beside the ports: each top plate on its own side's stub, each bottom plate across a
+# padding mims beside the ports: each top plate on its own side's centre branch, each bottom plate across a
 # lane under the other strip (pad0 has its top plate on tankp, pad1 on tankn)
 for sign, lane in ((-1, CENTRE), (1, CENTRE - 1)):
     place(top, "tune_mim_padding", sign * PAD_D, 0, flip_x=(sign > 0))
     # the top plate is reached past its outer edge, since magic refuses via4 over the plate's contacts
     plate = PAD_D + SIZES["mim_padding"] / 2 + 0.535
-    stub(sign, 0, STUB_END, plate + 2.2)
+    y = [yb for yb, slots in BRANCHES[sign] if CENTRE in slots][0]
+    stub(sign, y, STUB_END, plate + 2.2)
     x0, x1 = span(sign, plate - 0.5, plate + 2.2)
-    rect(top, "met4", x0, -STUB_HALF, x1, STUB_HALF)
-    via4(sign, plate + 1.0, 0, (-1.2, 0.4))
+    rect(top, "met4", x0, y - HEAD_HALF, x1, y + HEAD_HALF)
+    via4(sign, plate + 1.0, y, (-1.2, 0.4))
+
+    # the lane necks down between the bank mims' bottom-plate strips, which are only 1.32 um apart
     yl = lane_y(lane)
-    x0, x1 = span(sign, PAD_D - PAD_WIDE + 0.5, -STRIP[1])
-    rect(top, "met4", x0, yl - LANE_HALF, x1, yl + LANE_HALF)
+    neck = (BANK_PLATE + 0.78, BANK_PLATE - 0.3)
+    for d0, d1, half in ((PAD_D - PAD_WIDE + 0.5, neck[0], LANE_HALF), (neck[0], neck[1], NECK_HALF),
+                         (neck[1], -STRIP[1], LANE_HALF)):
+        x0, x1 = span(sign, d0, d1)
+        rect(top, "met4", x0, yl - half, x1, yl + half)
     x0, x1 = span(-sign, STRIP[0], STRIP[1])
     rect(top, "met4", x0, yl - 0.6, x1, yl + 0.6)
     via4(-sign, STRIP[0] + 0.4, yl - 0.4, (0.0,))
@@ -660,10 +693,13 @@ for sign in (-1, 1):
 
 # the bus geometry that the model reads must be what is drawn
 drawn = {
-    "TRUNK": SLOT_Y[-1] - SLOT_Y[CENTRE],
+    "WIDTH": STRIP[1] - STRIP[0],
+    "SPACING": STRIP[0] + STRIP[1],
+    "TRUNK": max(abs(y) for rows in BRANCHES.values() for y, _ in rows),
     "UNIT_PITCH": UNIT_PITCH,
     "STUB": STUB_END - STRIP[1],
-    "COUPLING_TRUNK": max(min(abs(SLOT_Y[s]) for s in slots) for slots in coupled.values()),
+    "STUB_WIDTH": 2 * STUB_HALF,
+    "COUPLING_TRUNK": max(min(abs(y) for y in ys) for ys in coupled.values()),
     "COUPLING_STUB": SIDE - 10.93 - STRIP[1],
     "PADDING_STUB": PAD_D + SIZES["mim_padding"] / 2 + 0.535 + 2.2 - STRIP[1],
     "PADDING_LANE": PAD_D - PAD_WIDE + 0.5 + STRIP[1],

@@ -199,11 +199,30 @@ class Tuning:
     def conductance(self, code, control):
         return self.at(code, control, 2)
 
+    def group_slopes(self, code, control, peak, step=0.01):
+        """Each group's swing-averaged capacitance change per volt of its well against its gate."""
+        slopes = []
+        for group in range(GROUPS):
+            shifts = [step if index == group else 0.0 for index in range(GROUPS)]
+            up = self.capacitance(code, control, peak, [-x for x in shifts])
+            down = self.capacitance(code, control, peak, shifts)
+            slopes.append((up - down) / (2 * step))
+        return slopes
+
+
+def modulation_response(slopes, gates):
+    """kvco at a modulation frequency over its static value: each group's well moves with the control
+    at once, while its gate follows by the complex share in gates, so the group keeps 1 - share of it."""
+    total = sum(slopes)
+    if not total < 0:
+        raise ValueError("the groups' capacitance must fall with the control")
+    return abs(sum(slope * (1 - gate) for slope, gate in zip(slopes, gates))) / abs(total)
+
 
 def bus_estimate():
     """Series loop inductance of the tuning network's tank buses, from the ports to the farthest unit, from
-    the drawn geometry. Each unit's own branch carries that unit's current alone, about 0.1 pF behind
-    some 20 pH, a change of 5e-4 in its capacitance, so the branches are left out."""
+    the drawn geometry. Each branch off the trunk carries two units' current alone, at most 0.3 pF behind
+    some 20 pH, a change of about 1e-3 in their capacitance, so the branches are left out."""
     sys.path.insert(0, str(ROOT / "layout"))
     try:
         import tune_buses
@@ -320,6 +339,19 @@ def main(arguments):
     records = read_records(folder / "fixed.txt", {"fixed_y": 1, "fixed_noise": 1})
     fixed_noise = records["fixed_noise"][0][0] * records["fixed_y"][0][0] ** 2
 
+    # kvco against modulation frequency at that point, through each group's gate feed
+    body = (DECKS / "tune_modulation.sp").read_text()
+    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
+    run_deck(folder, "tune_modulation", body, extra=BIAS)
+    rows = read_records(folder / "tune_modulation.txt", {"modulation": 7})["modulation"]
+    group_slopes = tuning.group_slopes(code, control, peak)
+    modulation = [(row[0], modulation_response(group_slopes, [complex(row[1 + 2 * g], row[2 + 2 * g]) for g in range(GROUPS)]))
+                  for row in rows]
+    if modulation[0][1] < 0.99:
+        raise BenchError(f"the gates follow the control at {modulation[0][0]:.3g} Hz, where the feeds should hold them")
+    high = modulation[-1]
+    print(f"model: kvco at {high[0] / 1e6:.0f} MHz of modulation is {high[1]:.3f} of its static value")
+
     # tuning network's noise at that point
     body = (DECKS / "tune_noise.sp").read_text()
     body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
@@ -378,6 +410,9 @@ def main(arguments):
             for step_index in range(15):
                 v = round(CONTROL_RANGE[0] + 0.1 * step_index, 1)
                 curves.write(f"{c} {v:.1f} {frequency(c, v):.6e}\n")
+        curves.write("modulation_hz kvco_share\n")
+        for frequency_hz, share in modulation:
+            curves.write(f"{frequency_hz:.4e} {share:.5f}\n")
         curves.write("offset_hz pn_dbc\n")
         for offset, value in spectrum.items():
             curves.write(f"{offset:.0e} {value:.2f}\n")
@@ -400,6 +435,7 @@ def main(arguments):
     print(f"overlap_pct = {overlap:.6g}")
     print(f"kvco_ratio = {max(ratios):.6g}")
     print(f"bus_inductance_ph = {bus * 1e12:.6g}")
+    print(f"kvco_modulation_ratio = {high[1]:.6g}")
     print(f"pn_dbc = {noise:.6g}")
     print(f"f_err_pct = {max(errors):.6g}")
     print(f"amplitude_v = {peak:.6g}")

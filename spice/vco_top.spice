@@ -7,8 +7,8 @@ xbuf tankp tankn outp outn ibn en vdd vss vco_buf
 
 * the tuning network's tank buses, the model's closed-form estimate of their loop inductance from the
 * ports to the farthest bank unit, half a side; magic extracts no inductance
-lbusp tankp tunep 20p
-lbusn tankn tunen 20p
+lbusp tankp tunep 17.9p
+lbusn tankn tunen 17.9p
 
 * estimated wire loads of the undrawn blocks; the tank's wiring comes from the extracted core and
 * tuning network, which abut at their tank ports

@@ -256,3 +256,19 @@ def test_tuning_refuses_a_missing_group(tmp_path):
     records["group"] = [row for row in records["group"] if row[0] != 2]
     with pytest.raises(bench.BenchError):
         bench.Tuning(records)
+
+
+def test_modulation_response_known_answers_in_both_orders():
+    slopes = [-1e-13, -1e-13, -2e-13]
+    assert bench.modulation_response(slopes, [0, 0, 0]) == pytest.approx(1.0)
+    assert bench.modulation_response(slopes, [0.2, 0.2, 0.2]) == pytest.approx(0.8)
+    # half the step on the small group's gate keeps more than half of it on the large group's
+    assert bench.modulation_response(slopes, [0.5, 0, 0]) == pytest.approx(0.875)
+    assert bench.modulation_response(slopes, [0, 0, 0.5]) == pytest.approx(0.75)
+    # a gate lagging by 90 degrees
+    assert bench.modulation_response([-1e-13], [0.5j]) == pytest.approx(abs(1 - 0.5j))
+
+
+def test_modulation_response_refuses_a_rising_capacitance():
+    with pytest.raises(ValueError):
+        bench.modulation_response([1e-13, -0.5e-13], [0, 0])
