@@ -423,3 +423,99 @@ The control logic's die held no power strap
 -------------------------------------------
 A 40 by 40 um die left the stock flow's power grid no room for its met5
 strap (PDN-0185). The die is 50 by 50 um.
+
+Design failures met in the tuning for the synthesiser
+=====================================================
+
+The runs named here were made outside CI with ``signoff sim`` on the
+schematic of the tuning network and its bias, unless stated.
+
+The bottom varactor group past 1.95 V at the control's top rail
+---------------------------------------------------------------
+With the taps at 0.45, 0.65 and 1.40 V, the ``tune_swing`` bench read
+2.079 V from the bottom group's gate to its well at ff_hot with VCTRL at
+1.98 V. With its well far above its gate the group is in depletion, where
+the varactor is only about 56 fF against its 0.9 pF coupling MIM, so the
+gate follows 0.94 of its tank side and its trough falls 0.55 V under its
+tap with the 0.1 V common-mode step. Smaller coupling cannot help there.
+The bottom tap is 0.62 V, which gave 1.908 V.
+
+The first tap string left its top mirror unit out of saturation
+---------------------------------------------------------------
+The first string ran 8/8 pfet_01v8_lvt units at about 1.1 uA. Such a unit
+needs about 0.23 V of drain-source voltage at ff and 125 C, more than the
+0.22 V that a 1.40 V tap leaves at 1.62 V, so the string's current fell 2
+to 3% at both 1.62 V crossings. A sweep of the reference's ratio r2/r1 from
+8.2 to 12.0 found no value under the 30 mV row: the least worst error was
+32.7 mV (``bias`` bench at every corner and crossing). The reference's
+resistors are now twice as long, so that every unit runs at 0.55 uA, and
+the worst tap error fell to 21.6 mV (ff_res_high_hot).
+
+A band switch pulled VMID and VGATE down for microseconds
+---------------------------------------------------------
+The ``band_switch`` bench (tuning network alone, taps from the loop block)
+read VMID 331 to 359 mV and VGATE 47 to 67 mV from their settled levels
+200 ns after the code stepped from 7 to 8 and back, at tt. Three causes
+were found in turn:
+
+- VMID was a tap of a 53 kOhm string that recharged up to 30 unit nodes
+  through 80 kOhm each. An nfet_01v8_lvt follower now drives it.
+- The 13 um gate MIMs of the switching units took about 4 pC from VGATE, a
+  10 kOhm tap, through 2 um buffers that at ss_cold delivered about 30 uA.
+  VGATE sagged by 0.35 V for over 100 ns, and VMIDREF, lower on the same
+  string, dragged VMID with it (107 mV off at ss_cold). Returning the gate
+  MIMs to VGATE in place of VSS only moved that charge to the other edge
+  (47 mV). The gate MIMs are removed, the buffers are 8 um and the pass
+  devices 2 um, which gave 3.2 mV at ss_cold for code 7 to 8.
+- The design review asked for code 0 to 15 and back, which recharges 30
+  nodes at once. VMID then settled with the follower's own gm against those
+  nodes, a 60 ns time constant at 3 uA, and VGATE's dip still reached VMID.
+  VMIDREF is now on a string of its own and the follower's load draws
+  about 5 uA, which gave 4.1 mV at worst (VGATE, code 0 to 15, ss_cold).
+
+The K_VCO row in three attempts
+-------------------------------
+The tiling is bound at both ends: at ss_cold the varactor's transition
+sits about 0.1 V higher than at tt and leaves K_VCO low at 0.2 V, and at
+ff_hot it sits 0.15 to 0.2 V lower, while the top tap can rise no higher
+than about 1.42 V before its mirror loses its 0.2 V at 1.62 V. The model's
+``bands`` bench at Q 6 gave:
+
+- taps 0.62, 0.85 and 1.40 V, every group coupled by 0.9 pF: 3.09 at
+  ss_cold and 3.01 at ff_hot;
+- the outer groups coupled by 1.8 pF: 2.74 at ss_cold and 3.06 at ff_hot;
+- the middle tap at 0.70 V: 2.93 (the model's own curves of the first
+  attempt with the tap moved), then 2.64 at ss_cold and 2.97 at ff_hot
+  with the taps the loop block's string gives at each corner.
+
+The third is built. Its margin is a few percent.
+
+The first redraw's tank buses
+-----------------------------
+The first redraw of the tuning network about its ports ran a 70 um trunk
+of two 6 um met5 strips 7.6 um apart, and the model's closed-form estimate
+read 41.0 pH against the 40 pH row. Each unit's met5 branch also crossed
+its MIMs' top plates and added about 55 fF to each tank side. The branches
+now run between the units, two units to a branch, the unit pitch is 9.6 um
+and the strips 7 um, which gave 35.9 pH and 39 fF less on each side
+(Magic's extraction of ``signoff/vco_tune.toml``).
+
+Design failures met in the model and its tests
+==============================================
+
+The group sweeps inverted the varactors
+---------------------------------------
+The model's first sweep of each varactor group held the control at 0.9 V
+and moved the group's tap down to -0.9 V. There the gate sat a threshold
+below the grounded source and drain, the channel inverted, and the
+curves rose again at large offsets, which the circuit never sees. The
+sweeps now hold the control at 1.9 V, so that no tap falls below 0.2 V.
+
+Capacitance tests passed on pytest's absolute tolerance
+-------------------------------------------------------
+A known-answer test of the groups' swing average passed while the model
+was 2.9 fF off, because ``pytest.approx`` adds an absolute tolerance of
+1e-12 that swallows any capacitance in farads. Every comparison of a
+capacitance or an inductance in the tests now sets ``abs=0``, two older
+ones included, and the group test was rewritten against the swing average
+on the same grid.

@@ -368,3 +368,168 @@ findings and what was done with each:
        ff_hot and 89 uA at tt (schematic ``standby`` runs outside CI). The
        row stays at tt, where the plan sets its budget.
      - standby_current at tt.
+
+Review of the first complete release and of the plan for tuning (P1 to P7, Q1 to Q5)
+-------------------------------------------------------------------------------------
+
+A reviewer read the first complete release against the specification, and
+a second read the plan for its tuning repairs. P6 and Q4 (the tail's and
+the loop's noise) and Q5 (CI time with the remaining blocks drawn) belong
+to the next revision of the tail and the loop. The rest were repaired here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - K_VCO ran from 5 to 114 MHz/V over 0.2 to 1.6 V at tt, code 7,
+       because every varactor gate sat at 0.87 VDD.
+     - serious
+     - Three varactor groups at taps of 0.62, 0.70 and 1.40 V whose
+       transitions tile the range, with each device's source and drain on
+       VSS and its well on VCTRL, so that a group biased low cannot invert.
+     - kvco_ratio (model, every corner, at most 3); tuning_monotonic
+       (``tune_swing`` at every corner and crossing); ``make sweep``.
+   * - P2
+     - Pushing was read at 2.40 GHz; at 2.44 GHz it was 66 MHz/V, because
+       the varactor bias followed VDD.
+     - serious
+     - The taps no longer follow the supply, and the ``push`` bench runs at
+       the code and control that put tt at 2.44 GHz, giving no figure
+       outside 2.435 to 2.445 GHz.
+     - pushing (stretch), with the frequency it ran at.
+   * - P3
+     - A varactor gate passed 1.95 V from its well with VCTRL below about
+       0.15 V.
+     - serious
+     - Taps sized so that no pair that carries the swing passes 1.95 V for
+       VCTRL from 0 V to the supply; the bottom tap was raised to 0.62 V.
+     - rail_stress (``tune_swing`` with VCTRL at 0 V and at the supply,
+       0.96 V sine and 0.1 V common-mode step, every corner and crossing).
+   * - P4
+     - The recorded sweep stepped VCTRL every 40 ns against a 0.45 us feed
+       and read the range 15% short.
+     - serious
+     - Each control value is a settled run of its own, read as ``freq``
+       reads its points.
+     - ``make sweep`` and ``doc/sweep.rst``: agreement with ``freq`` at both
+       control ends and with the model's K_VCO at tt.
+   * - P5
+     - The tank buses ran about 218 um to the bank's centroid, about
+       0.3 nH that no run saw.
+     - moderate
+     - The bank is drawn about its ports on a 62.4 um trunk; the model's
+       closed-form estimate is placed in ``vco_top`` as a series inductor a
+       side.
+     - bus_inductance (model, at most 40 pH); every whole-circuit run.
+   * - P7
+     - A band switch disturbed the varactor bias for about 0.5 us.
+     - moderate
+     - The taps are no longer on the switches' string; VMID comes from a
+       follower on a string of its own, the gate MIMs are gone and the
+       buffers are 8 um.
+     - band_switch_recovery (tuning network alone, at most 5 mV 200 ns
+       after each switch, every corner and crossing).
+   * - Q1
+     - Taps that are V_BE times a resistor ratio move by +17% at ss_cold and
+       -26% at ff_hot.
+     - serious
+     - The reference's ratio r2/r1 is 11.0, so that its branch current is
+       flat over temperature, and a copy of it runs into a string of like
+       res_high_po.
+     - tap_error (at most 30 mV) and tap_mirror_vds (at least 0.2 V at
+       1.62 V), ``bias`` at every corner and crossing.
+   * - Q2
+     - With source and drain at VSS an outer group passes 1.95 V at the
+       rails and at the window's top.
+     - serious
+     - Confirmed for the bottom group at the upper rail (2.079 V at
+       ff_hot), where its gate follows 0.94 of the tank in depletion; the
+       bottom tap was raised to 0.62 V. Smaller coupling MIMs would not
+       change that share, so they were not used.
+     - rail_stress.
+   * - Q3
+     - The K_VCO row might judge the small-signal curve.
+     - answered
+     - The model averages each group's own curve over its own gate swing
+       at its set-point amplitude, at each corner's taps.
+     - kvco_ratio; ``tests/test_model.py``.
+
+Review of the changed tuning plan (S1 to S8)
+--------------------------------------------
+
+The design departed from the plan in its set point's slope, its band
+switch's bias and its groups, so a reviewer who had no part in it read the
+specification and a summary of the changes, worked cases by hand and with
+decks of single devices, and reported the following. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The taps' and feeds' noise is left out of the phase-noise estimate;
+       at tt, VCTRL 1.2 V the bias network alone gives about
+       -112.3 dBc/Hz.
+     - serious
+     - The model's noise deck takes its taps from the loop block's string
+       and counts each group's shared tap noise and its two feeds' own.
+       The taps' correlation between groups is not counted yet, and larger
+       tap decoupling is left to the revision of the tail and the loop.
+     - phase_noise and phase_noise_stretch, with the term printed by the
+       model.
+   * - S2
+     - At VCTRL 1.98 V the top gate passes 1.95 V once the top tap's
+       mismatch (3 sigma about 67 mV with 8/8 units) is counted.
+     - moderate
+     - The tap mirror's units are 16/16, which halves their mismatch. The
+       stress row holds the typical taps; the mismatch is not in it.
+     - rail_stress (typical taps).
+   * - S3
+     - A large common-mode step of the tank at enable would lift the gates
+       through their 0.47 us feeds.
+     - serious if the step is large
+     - The tank's common mode is held while EN is low by the core's
+       trickle, and the gates' peaks over the whole start-up are read in
+       every ``freq`` run.
+     - stress_swing (``freq`` from enable, both control ends).
+   * - S4
+     - The 3:1 K_VCO limit was judged at a 0.96 V swing.
+     - moderate
+     - The model judges it at its own set-point amplitude with the taps of
+       each corner.
+     - kvco_ratio.
+   * - S5
+     - The band switch was shown only from code 7 to 8.
+     - moderate
+     - The bench also steps 0 to 15 and back and reads the varactor gates.
+     - band_switch_recovery.
+   * - S6
+     - Above about 0.45 MHz K_VCO falls to 0.79 to 0.88 of its static
+       value.
+     - minor
+     - Stated in the datasheet with the model's curve, for the loop's
+       design.
+     - the model's kvco_modulation_ratio, printed at every corner.
+   * - S7
+     - The taps still follow VDD through the mirror's output conductance,
+       about 81 mV/V at the top tap.
+     - minor
+     - Not changed; it is in the measured pushing.
+     - pushing.
+   * - S8
+     - VCTRL carries the wells' charge at twice the carrier with no local
+       decoupling.
+     - minor
+     - Two 30 um MIMs from VCTRL to VSS in the tuning network.
+     - every whole-circuit run, with VCTRL fed through 1 kOhm.

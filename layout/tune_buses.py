@@ -15,5 +15,5 @@ STUB = 17.4  # um, each branch on met5, strip edge to its bottom-plate vias
 STUB_WIDTH = 1.6  # um, between the top plates, 3.2 um past them
 COUPLING_TRUNK = 43.2  # um, ports to the farthest coupling mim's nearer branch
 COUPLING_STUB = 18.23  # um, strip edge to a coupling mim's bottom-plate strip
-PADDING_STUB = 35.5  # um, strip edge to a padding mim's top-plate vias, on the centre unit's branch
+PADDING_STUB = 34.995  # um, strip edge to a padding mim's top-plate vias, on the centre unit's branch
 PADDING_LANE = 33.83  # um, met4 under the pair from a padding mim's bottom plate to the far strip

@@ -12,8 +12,8 @@ SIZES = {
     "varactor_w": 5.0, "varactor_nf": 2, "varactor_l": 0.5,
     "inverter_wn": 1.0, "inverter_wp": 2.0, "pass_w": 2.0, "level_w": 0.42,
     "follower_w": 5.0, "follower_nf": 2, "follower_l": 0.5,
-    "mim_bank": 8, "mim_coupling": 21, "mim_padding": 14.1, "mim_decap": 21, "mim_control": 30,
-    "res_bank": 80.0, "res_feed": 390.0, "res_tap": 20.0, "res_gate": 440.0, "res_ref": 202.0, "res_refb": 718.0,
+    "mim_bank": 8, "mim_coupling": 21, "mim_padding": 13.6, "mim_decap": 21, "mim_control": 30,
+    "res_bank": 80.0, "res_feed": 390.0, "res_tap": 23.0, "res_gate": 187.0, "res_ref": 202.0, "res_refb": 718.0,
     "res_load": 120.0,
 }
 

@@ -3,8 +3,8 @@
 * minimum size, while the buffers are 8 um so that a band switch charges the msb's gates from vgate in
 * a few ns; the gates carry no decoupling mim, because recharging one from the string after a switch
 * took microseconds
-* the buffers' high level is vgate, 4.3% under vdd, so that an on switch's gate less its channel stays under
-* the supply while the channel carries up to 35 mV of the tank's current and of the start-up transient
+* the buffers' high level is vgate, 11% under vdd: an on gate holds no mim, so the tank's common-mode step
+* at enable lifts it and vgate by about 0.14 V for 10 ns, and it must still stay under the supply
 xinv0n b0_bar b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0p b0_bar b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbuf0n b0_gate b0_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -220,10 +220,11 @@ xdt0 vtap0 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdt1 vtap1 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdt2 vtap2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-* switch bias strings; vgate, about 3.9 uA, is the bit buffers' high level, and vmidref, about 2 uA on a
-* string of its own so that vgate's dip at a band switch stays off it, sets vmid
-xrtap vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrgate vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=440
+* switch bias strings; vgate, about 9 uA so that it recharges the gates within 200 ns of a band switch, is
+* the bit buffers' high level, and vmidref, about 2 uA on a string of its own so that vgate's dip at a band
+* switch stays off it, sets vmid
+xrtap vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=23
+xrgate vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=187
 xrref vdd vmidref vss sky130_fd_pr__res_high_po w=0.35 l=202
 xrrefb vmidref vss vss sky130_fd_pr__res_high_po w=0.35 l=718
 
@@ -233,8 +234,8 @@ xrrefb vmidref vss vss sky130_fd_pr__res_high_po w=0.35 l=718
 xmidf vdd vmidref vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrmidload vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
-* fixed padding, 0.81 pF, cut from 1.04 pF once the drawn network's own wiring was extracted; it places
+* fixed padding, 0.75 pF, cut from 0.81 pF once the staggered varactor and the redrawn network were extracted; it places
 * code 8 at 0.9 V near 2.40 GHz at tt and leaves about 2% to each band edge at ff_hot and ss_cold
-xpad0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xpad1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xpad0 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xpad1 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 .ends

@@ -1,5 +1,6 @@
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -272,3 +273,11 @@ def test_modulation_response_known_answers_in_both_orders():
 def test_modulation_response_refuses_a_rising_capacitance():
     with pytest.raises(ValueError):
         bench.modulation_response([1e-13, -0.5e-13], [0, 0])
+
+
+def test_whole_circuit_carries_the_model_bus_estimate():
+    # vco_top splits the model's loop inductance between its two tank ports
+    text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "vco_top.spice").read_text()
+    values = [float(value) * 1e-12 for value in re.findall(r"^lbus[pn] tank[pn] tune[pn] ([0-9.]+)p$", text, re.MULTILINE)]
+    assert len(values) == 2
+    assert sum(values) == pytest.approx(bench.bus_estimate(), rel=0.01, abs=0)
