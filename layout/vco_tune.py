@@ -13,8 +13,8 @@ SIZES = {
     "inverter_wn": 1.0, "inverter_wp": 2.0, "pass_w": 2.0, "level_w": 0.42,
     "follower_w": 5.0, "follower_nf": 2, "follower_l": 0.5,
     "mim_bank": 8, "mim_coupling": 21, "mim_padding": 13.6, "mim_decap": 21, "mim_control": 30,
-    "res_bank": 80.0, "res_feed": 390.0, "res_tap": 23.0, "res_gate": 187.0, "res_ref": 202.0, "res_refb": 718.0,
-    "res_load": 120.0,
+    "res_bank": 40.0, "res_feed": 390.0, "res_tap": 17.3, "res_gate": 140.7, "res_ref": 270.0, "res_refb": 960.0,
+    "res_load": 150.0,
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -37,13 +37,13 @@ environment = dict(os.environ)
 for name, value in SIZES.items():
     environment["TUNE_" + name.upper()] = str(value)
 
-# resistors fold into an even number of legs, twenty for the longest, twelve for the bank's to keep the
-# unit short, ten for the others and two for the short one; magic extracts the ten-, twelve- and two-leg
-# ones short of the legs' sum and the twenty-leg ones a little long, by these lengths in um, read from its
+# resistors fold into an even number of legs, twenty for the longest, six for the bank's to keep the
+# unit short, ten for the others and two for the short one; magic extracts the ten-, six- and two-leg
+# ones short of the legs' sum and the twenty-leg ones within 2 um either way, by these lengths in um, read from its
 # extraction of each. Legs sit on the 5 nm grid, and the error moves with the leg's last digit (a
 # twenty-leg one came out 1.69 um short on a 10 nm leg), so check the extraction after any change of length.
-LEGS = {"bank": 12, "feed": 20, "tap": 2, "gate": 20, "ref": 10, "refb": 20, "load": 10}
-SHORTFALL = {"bank": 2.68, "feed": -0.06, "tap": 3.85, "gate": -0.06, "ref": 2.99, "refb": -0.06, "load": 2.99}
+LEGS = {"bank": 6, "feed": 20, "tap": 2, "gate": 20, "ref": 10, "refb": 20, "load": 10}
+SHORTFALL = {"bank": 3.51, "feed": -0.06, "tap": 3.85, "gate": 1.73, "ref": 2.99, "refb": -0.06, "load": 2.99}
 for name, legs in LEGS.items():
     environment["TUNE_RES_%s_LEGS" % name.upper()] = str(legs)
     leg = round((SIZES["res_" + name] + SHORTFALL[name]) / legs / 0.005) * 0.005

@@ -41,99 +41,100 @@ xlvn3 b3_level b3_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * 8 um mims give a 57 fF step over the off switch's 9 fF
 * the bottom plate (c1) faces the tank, so its parasitic stays off the switch node
 * 40 um switch is about 19 ohm, for a q near 50 when on
-* 80k bias to the bit's level, which is vmid when off, so the swing rides on mid-supply
+* 40k bias to the bit's level, which is vmid when off, so the swing rides on mid-supply; 80k left the unit
+* nodes, and with them vgate and vmid, settling for 200 ns after a band switch
 xcp0_0 p0_0 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn0_0 n0_0 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw0_0 p0_0 b0_gate n0_0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp0_0 p0_0 b0_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn0_0 n0_0 b0_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp0_0 p0_0 b0_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn0_0 n0_0 b0_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * bit 1, two units
 xcp1_0 p1_0 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn1_0 n1_0 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw1_0 p1_0 b1_gate n1_0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp1_0 p1_0 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn1_0 n1_0 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp1_0 p1_0 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn1_0 n1_0 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp1_1 p1_1 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn1_1 n1_1 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw1_1 p1_1 b1_gate n1_1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp1_1 p1_1 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn1_1 n1_1 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp1_1 p1_1 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn1_1 n1_1 b1_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * bit 2, four units
 xcp2_0 p2_0 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn2_0 n2_0 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw2_0 p2_0 b2_gate n2_0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp2_0 p2_0 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn2_0 n2_0 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp2_0 p2_0 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn2_0 n2_0 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp2_1 p2_1 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn2_1 n2_1 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw2_1 p2_1 b2_gate n2_1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp2_1 p2_1 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn2_1 n2_1 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp2_1 p2_1 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn2_1 n2_1 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp2_2 p2_2 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn2_2 n2_2 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw2_2 p2_2 b2_gate n2_2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp2_2 p2_2 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn2_2 n2_2 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp2_2 p2_2 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn2_2 n2_2 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp2_3 p2_3 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn2_3 n2_3 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw2_3 p2_3 b2_gate n2_3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp2_3 p2_3 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn2_3 n2_3 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp2_3 p2_3 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn2_3 n2_3 b2_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * bit 3, eight units
 xcp3_0 p3_0 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_0 n3_0 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_0 p3_0 b3_gate n3_0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_0 p3_0 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_0 n3_0 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_0 p3_0 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_0 n3_0 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_1 p3_1 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_1 n3_1 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_1 p3_1 b3_gate n3_1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_1 p3_1 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_1 n3_1 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_1 p3_1 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_1 n3_1 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_2 p3_2 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_2 n3_2 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_2 p3_2 b3_gate n3_2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_2 p3_2 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_2 n3_2 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_2 p3_2 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_2 n3_2 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_3 p3_3 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_3 n3_3 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_3 p3_3 b3_gate n3_3 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_3 p3_3 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_3 n3_3 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_3 p3_3 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_3 n3_3 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_4 p3_4 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_4 n3_4 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_4 p3_4 b3_gate n3_4 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_4 p3_4 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_4 n3_4 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_4 p3_4 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_4 n3_4 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_5 p3_5 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_5 n3_5 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_5 p3_5 b3_gate n3_5 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_5 p3_5 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_5 n3_5 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_5 p3_5 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_5 n3_5 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_6 p3_6 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_6 n3_6 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_6 p3_6 b3_gate n3_6 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_6 p3_6 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_6 n3_6 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_6 p3_6 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_6 n3_6 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 xcp3_7 p3_7 tankp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xcn3_7 n3_7 tankn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsw3_7 p3_7 b3_gate n3_7 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xrp3_7 p3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrn3_7 n3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrp3_7 p3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrn3_7 n3_7 b3_level vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * varactor groups, staggered so that their c-v transitions tile the control range
 * each device has its source and drain on vss and its well on vctrl, so its channel cannot invert
@@ -220,19 +221,19 @@ xdt0 vtap0 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdt1 vtap1 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xdt2 vtap2 vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-* switch bias strings; vgate, about 9 uA so that it recharges the gates within 200 ns of a band switch, is
-* the bit buffers' high level, and vmidref, about 2 uA on a string of its own so that vgate's dip at a band
+* switch bias strings; vgate, about 12 uA so that it recharges the gates within 200 ns of a band switch, is
+* the bit buffers' high level, and vmidref, about 1.5 uA on a string of its own so that vgate's dip at a band
 * switch stays off it, sets vmid
-xrtap vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=23
-xrgate vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=187
-xrref vdd vmidref vss sky130_fd_pr__res_high_po w=0.35 l=202
-xrrefb vmidref vss vss sky130_fd_pr__res_high_po w=0.35 l=718
+xrtap vdd vgate vss sky130_fd_pr__res_high_po w=0.35 l=17.3
+xrgate vgate vss vss sky130_fd_pr__res_high_po w=0.35 l=140.7
+xrref vdd vmidref vss sky130_fd_pr__res_high_po w=0.35 l=270
+xrrefb vmidref vss vss sky130_fd_pr__res_high_po w=0.35 l=960
 
 * vmid biases the off units near mid-supply through a follower, because a band switch recharges up to
 * 30 unit nodes from it at once and the string alone took microseconds to recover; its last few mV settle
-* with the follower's gm, so its load draws about 5 uA
+* with the follower's gm, so its load draws about 4 uA
 xmidf vdd vmidref vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrmidload vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrmidload vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * fixed padding, 0.75 pF, cut from 0.81 pF once the staggered varactor and the redrawn network were extracted; it places
 * code 8 at 0.9 V near 2.40 GHz at tt and leaves about 2% to each band edge at ff_hot and ss_cold
