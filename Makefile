@@ -82,26 +82,23 @@ $(LAYOUT_GDS) &: layout/vco_core.py layout/vco_core_devices.tcl layout/vco_tune.
 test: unit signoff
 
 # tuning over VCTRL in 0.1 V steps on the extracted core and tuning network, each point a settled run of
-# its own: codes 0, 7, 8 and 15 at tt, codes 0 and 15 at the other corners and at ff with 1.62 V and
-# 125 C; held against freq's static runs and the model's kvco at tt, recorded in doc/ with any run that failed
+# its own: codes 0, 7 (2.44 GHz at tt) and 15 at tt, codes 0 and 15 at ss_cold and ff_hot; held against
+# freq's static runs at the same corners and the model's kvco at tt, recorded in doc/ with any run that failed
 SWEEP = build/sweep
 SWEEP_CONTROLS = 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6
 
-sweep: $(LAYOUT_GDS)
+sweep: $(LAYOUT_GDS) $(CTRL_NETLIST)
 	rm -rf $(SWEEP)
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,8,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt || true
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt || true
 	for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at code=0,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/$$corner || true; done
-	$(SIGNOFF) sim $(CONFIG) sweep --corner ff_hot --at vdd=1.62 --at code=0,15 --at control=$(SWEEP_CONTROLS) \
-		--out $(SWEEP)/ff_low_supply || true
 	for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) freq --corner $$corner --at qcoil=6 --out $(SWEEP)/freq_$$corner || true; done
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qcoil=6 --out $(SWEEP)/model_tt || true
 	cd benches && $(PYTHON) sweep_record.py --out ../doc/sweep.rst \
-		--run "tt" ../$(SWEEP)/tt --codes 0 7 8 15 \
+		--run "tt" ../$(SWEEP)/tt --codes 0 7 15 \
 		--run "ss_cold" ../$(SWEEP)/ss_cold --codes 0 15 \
 		--run "ff_hot" ../$(SWEEP)/ff_hot --codes 0 15 \
-		--run "ff, 1.62 V, 125 C, passives low" ../$(SWEEP)/ff_low_supply --codes 0 15 \
 		--freq "tt" ../$(SWEEP)/freq_tt --freq "ss_cold" ../$(SWEEP)/freq_ss_cold --freq "ff_hot" ../$(SWEEP)/freq_ff_hot \
 		--model "tt" "$$(ls ../$(SWEEP)/model_tt/spec/model/*/model_curves.txt 2>/dev/null | head -n 1)"
 

@@ -50,8 +50,13 @@ while k <= 4
   let t2 = -1
   meas tran t1 when vd=0 rise=1 td=251n
   meas tran t2 when vd=0 rise=51 td=251n
+  * a mode far from the tank's, such as the buses' own near 49 GHz, is no reading
   if t1 > 0 & t2 > t1
     let f = 50 / (t2 - t1) / 1e9
+    if f < 1.5 | f > 4
+      echo "freq: case $&k ran at $&f GHz, outside 1.5 to 4 GHz, not the tank mode"
+      let failed = failed + 1
+    end
   else
     let failed = failed + 1
   end
@@ -84,7 +89,7 @@ if failed = 0
   echo "f_15_high_ghz = $&f_15_high"
   echo "f_0_low_ghz = $&f_0_low"
 else
-  echo "freq: $&failed cases did not oscillate through 50 cycles"
+  echo "freq: $&failed cases did not oscillate in the tank mode through 50 cycles"
 end
 .endc
 .end

@@ -19,14 +19,18 @@ let t1 = -1
 let t2 = -1
 meas tran t1 when vd=0 rise=1 td=251n
 meas tran t2 when vd=0 rise=51 td=251n
+* a mode far from the tank's, such as the buses' own near 49 GHz, is no reading
+let f_ghz = 0
 if t1 > 0 & t2 > t1
   let f = 50 / (t2 - t1)
   let f_ghz = f / 1e9
+end
+if f_ghz > 1.5 & f_ghz < 4
   echo "control f_hz" > sweep.txt
   echo "$&setting $&f" >> sweep.txt
   echo "f_ghz = $&f_ghz"
 else
-  echo "sweep: no steady oscillation through 50 cycles"
+  echo "sweep: no steady oscillation in the tank mode, 1.5 to 4 GHz, through 50 cycles"
 end
 .endc
 .end

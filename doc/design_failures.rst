@@ -473,6 +473,50 @@ were found in turn:
   VMIDREF is now on a string of its own and the follower's load draws
   about 5 uA, which gave 4.1 mV at worst (VGATE, code 0 to 15, ss_cold).
 
+The enable step lifted VGATE past the supply
+--------------------------------------------
+With the gate MIMs gone, an on switch's gate couples only to its own
+channel. At enable the tank's common mode steps from the trickle's level to
+the running one (0.36 to 0.63 V in a ``freq`` run at ff_hot, Q 8), the on
+gates follow it through their channels, and VGATE, a 20 kOhm tap at 0.957
+of the supply, went up with them: ``stress_static`` read 1.038 of the
+supply at ff_hot. VGATE now sits at 0.89 of the supply on a string of its
+own, so that the step of about 0.14 V on it stays under the supply.
+
+The lower VGATE left the code 0 to 15 switch slow on the extracted layout
+-------------------------------------------------------------------------
+A string that holds VGATE at 0.89 of the supply has a source resistance
+about 2.4 times that of one at 0.957 for the same current. With 9 uA in it
+and the unit nodes on 80 kOhm, the ``band_switch`` bench on the extracted
+tuning network read 6.0 mV at tt and 15.0 mV at ss_cold (VGATE, code 0 to
+15; VMID 5.1 mV on the way back), against 2.5 and 6.7 mV on the schematic:
+the drawn gate lines and unit nodes add capacitance. VGATE's tail followed
+the unit nodes, which fell from VMID to VSS through 80 kOhm with a time
+constant near 45 ns while the switches' channels formed and drew charge.
+The bank's bias resistors are now 40 kOhm (the tune bench still reads a
+least Q of 84 at tt), the VGATE string carries about 12 uA, and the VMID
+follower's load and VMIDREF's string were lengthened to keep the standby
+current at 97.9 uA (``standby`` bench, tt, schematic). The extracted
+network then read 2.1, 3.3 and 1.9 mV at tt, ss_cold and ff_hot (the
+``band_switch`` bench, VMID from code 15 to 0 at worst).
+
+The tank buses rang at 49 GHz
+-----------------------------
+With the buses' estimated 35.9 pH in ``vco_top`` as a bare inductance, the
+``freq`` bench at tt, Q 6, read 49.4 and 48.4 GHz at code 0: the core's
+side of the tank (about 0.3 pF across it) rang with the buses against the
+tuning network's far larger capacitance, and the quasi-static devices kept
+that mode going at 1.55 V peak to peak. The row ``f_high`` passed on it,
+since it holds only a least frequency. The bench now refuses a reading
+outside 1.5 to 4 GHz (so does ``sweep``), and ``vco_top`` carries the
+buses' d.c. resistance beside their inductance, from the same trunk at
+met5's least sheet resistance among the kit's extraction styles (21 mOhm
+per square): 0.187 Ohm a side. With it the same run at tt oscillated at
+2.76 GHz. Runs with 0.1 Ohm a side at tt and 0.2 Ohm a side at ss_cold
+and ff_hot (all Q 6, code 0, control 1.6 V) oscillated in the tank's mode
+too, so the mode needs less than half the estimate to die. The resistance
+adds under 1% to the tank's loss at 2.44 GHz.
+
 The K_VCO row in three attempts
 -------------------------------
 The tiling is bound at both ends: at ss_cold the varactor's transition

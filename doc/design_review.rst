@@ -425,14 +425,16 @@ to the next revision of the tail and the loop. The rest were repaired here:
      - moderate
      - The bank is drawn about its ports on a 62.4 um trunk; the model's
        closed-form estimate is placed in ``vco_top`` as a series inductor a
-       side.
+       side, with the trunk's d.c. resistance beside it, without which the
+       buses rang with the core near 49 GHz in the ``freq`` runs.
      - bus_inductance (model, at most 40 pH); every whole-circuit run.
    * - P7
      - A band switch disturbed the varactor bias for about 0.5 us.
      - moderate
      - The taps are no longer on the switches' string; VMID comes from a
-       follower on a string of its own, the gate MIMs are gone and the
-       buffers are 8 um.
+       follower on a string of its own, the gate MIMs are gone, the
+       buffers are 8 um, the bank's bias resistors are 40 kOhm and VGATE's
+       string carries about 12 uA.
      - band_switch_recovery (tuning network alone, at most 5 mV 200 ns
        after each switch, every corner and crossing).
    * - Q1
@@ -499,10 +501,16 @@ decks of single devices, and reported the following. No limit was eased.
      - A large common-mode step of the tank at enable would lift the gates
        through their 0.47 us feeds.
      - serious if the step is large
-     - The tank's common mode is held while EN is low by the core's
-       trickle, and the gates' peaks over the whole start-up are read in
+     - The fault holds. The core's trickle does not hold the tank's common
+       mode: a ``freq`` run at ff_hot, Q 8, read it stepping from 0.36 to
+       0.63 V at enable, and the on switches' gates and VGATE rose with it.
+       VGATE was lowered from 0.957 to 0.89 of the supply so that the step
+       of about 0.14 V on it stays under the supply; the varactor gates'
+       feeds are slow enough that the step reaches them only through their
+       coupling MIMs, and their peaks over the whole start-up are read in
        every ``freq`` run.
-     - stress_swing (``freq`` from enable, both control ends).
+     - stress_swing and stress_static (``freq`` from enable, both control
+       ends, every corner).
    * - S4
      - The 3:1 K_VCO limit was judged at a 0.96 V swing.
      - moderate

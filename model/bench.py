@@ -232,6 +232,21 @@ def bus_estimate():
                                tune_buses.SPACING * 1e-6)
 
 
+# met5's least sheet resistance among the kit's extraction styles (Magic technology file, extract section:
+# 29 mOhm per square typical, 21 to 36 at the corners); the least leaves the buses' own mode least damped
+MET5_SHEET_LOW = 0.021
+
+
+def bus_resistance_estimate():
+    """Series loop resistance of the same trunk as bus_estimate, at d.c. and met5's least sheet resistance."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    try:
+        import tune_buses
+    except ImportError as error:
+        raise BenchError(f"no bus geometry: {error}") from None
+    return tank.bus_resistance(tune_buses.TRUNK * 1e-6, tune_buses.WIDTH * 1e-6, MET5_SHEET_LOW)
+
+
 def main(arguments):
     bands_only = "--bands" in arguments
     unknown = [argument for argument in arguments if argument != "--bands"]
@@ -251,7 +266,8 @@ def main(arguments):
     run_deck(folder, "tune", body, extra=TAPS)
     tuning = Tuning(read_records(folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 3}))
     bus = bus_estimate()
-    print(f"model: tank buses of the tuning network, {bus * 1e12:.1f} pH in series with it")
+    print(f"model: tank buses of the tuning network, {bus * 1e12:.1f} pH and {bus_resistance_estimate() * 1e3:.0f} mOhm "
+          "in series with it; the resistance adds under 1% to the tank's loss and the model leaves it out")
 
     # the loop's set point, from the detector's own known-answer deck
     body = "\n".join(line for line in (ROOT / "benches" / "detector.sp").read_text().splitlines()

@@ -87,6 +87,14 @@ def bus_inductance(length, width, thickness, spacing):
     return 2 * (self_inductance - mutual)
 
 
+def bus_resistance(length, width, sheet):
+    """Loop resistance of two equal bars, each length long and width wide, of sheet resistance sheet in
+    ohms per square, at d.c."""
+    if min(length, width, sheet) <= 0:
+        raise ValueError("length, width and sheet resistance must be positive")
+    return 2 * sheet * length / width
+
+
 def kvco_ratio(controls, frequencies):
     """Largest over least slope of a tuning curve; the curve must rise everywhere."""
     controls = np.asarray(controls, dtype=float)

@@ -5,10 +5,14 @@ xtail vdd vss iref en vsteer tail ibn vco_tail
 xalc tankp tankn en vsteer ibn vdd vss vtap0 vtap1 vtap2 vco_alc
 xbuf tankp tankn outp outn ibn en vdd vss vco_buf
 
-* the tuning network's tank buses, the model's closed-form estimate of their loop inductance from the
-* ports to the farthest bank unit, half a side; magic extracts no inductance
-lbusp tankp tunep 17.9p
-lbusn tankn tunen 17.9p
+* the tuning network's tank buses, the model's closed-form estimates of their loop inductance and d.c.
+* resistance from the ports to the farthest bank unit, half a side; magic extracts neither. Without the
+* resistance the buses ring with the core's capacitance near 49 GHz, and the quasi-static devices kept
+* that mode going at code 0 with the coil at Q 6
+lbusp tankp busp 17.9p
+rbusp busp tunep 0.187
+lbusn tankn busn 17.9p
+rbusn busn tunen 0.187
 
 * estimated wire loads of the undrawn blocks; the tank's wiring comes from the extracted core and
 * tuning network, which abut at their tank ports

@@ -278,6 +278,23 @@ def test_modulation_response_refuses_a_rising_capacitance():
 def test_whole_circuit_carries_the_model_bus_estimate():
     # vco_top splits the model's loop inductance between its two tank ports
     text = (pathlib.Path(__file__).resolve().parent.parent / "spice" / "vco_top.spice").read_text()
-    values = [float(value) * 1e-12 for value in re.findall(r"^lbus[pn] tank[pn] tune[pn] ([0-9.]+)p$", text, re.MULTILINE)]
+    values = [float(value) * 1e-12 for value in re.findall(r"^lbus([pn]) tank\1 bus\1 ([0-9.]+)p$", text, re.MULTILINE)
+              for value in [value[1]]]
     assert len(values) == 2
     assert sum(values) == pytest.approx(bench.bus_estimate(), rel=0.01, abs=0)
+    resistances = [float(value) for value in re.findall(r"^rbus([pn]) bus\1 tune\1 ([0-9.]+)$", text, re.MULTILINE)
+                   for value in [value[1]]]
+    assert len(resistances) == 2
+    assert sum(resistances) == pytest.approx(bench.bus_resistance_estimate(), rel=0.01, abs=0)
+
+
+def test_bus_resistance_known_answer():
+    # two 70 um bars 7 um wide at 30 mOhm per square are 10 squares each, 0.6 ohm in the loop
+    assert tank.bus_resistance(70e-6, 7e-6, 0.03) == pytest.approx(0.6, rel=1e-12, abs=0)
+    assert tank.bus_resistance(70e-6, 3.5e-6, 0.03) == pytest.approx(1.2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("geometry", [(0, 7e-6, 0.03), (70e-6, -7e-6, 0.03), (70e-6, 7e-6, 0)])
+def test_bus_resistance_refuses_bad_geometry(geometry):
+    with pytest.raises(ValueError):
+        tank.bus_resistance(*geometry)
