@@ -87,14 +87,19 @@ test: unit signoff
 SWEEP = build/sweep
 SWEEP_CONTROLS = 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6
 
+# the runs start together, each writing its own folder and log, and a failed one is recorded, not fatal
 sweep: $(LAYOUT_GDS) $(CTRL_NETLIST)
 	rm -rf $(SWEEP)
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt || true
+	mkdir -p $(SWEEP)
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt \
+		> $(SWEEP)/tt.log 2>&1 & \
 	for corner in ss_cold ff_hot; do \
-		$(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at code=0,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/$$corner || true; done
+		$(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at code=0,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/$$corner \
+			> $(SWEEP)/$$corner.log 2>&1 & done; \
 	for corner in tt ss_cold ff_hot; do \
-		$(SIGNOFF) sim $(CONFIG) freq --corner $$corner --at qcoil=6 --out $(SWEEP)/freq_$$corner || true; done
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qcoil=6 --out $(SWEEP)/model_tt || true
+		$(SIGNOFF) sim $(CONFIG) freq --corner $$corner --at qcoil=6 --out $(SWEEP)/freq_$$corner > $(SWEEP)/freq_$$corner.log 2>&1 & done; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qcoil=6 --out $(SWEEP)/model_tt > $(SWEEP)/model_tt.log 2>&1 & \
+	wait
 	cd benches && $(PYTHON) sweep_record.py --out ../doc/sweep.rst \
 		--run "tt" ../$(SWEEP)/tt --codes 0 7 15 \
 		--run "ss_cold" ../$(SWEEP)/ss_cold --codes 0 15 \

@@ -190,26 +190,59 @@ tuning network) unless the source says otherwise.
 Tuning plan
 -----------
 
-At tt the tuning network presents 1.28 pF (code 0, 1.6 V) to 2.19 pF
-(code 15, 0.2 V) of differential capacitance (``tune`` bench of
-``signoff/vco_tune.toml``, extracted), the core, loop and buffer add about
-0.32 pF in oscillation (the model), and the coil is 2.01 nH. The bank's
-step is 52 fF at tt, 45 fF at ff_hot and 61 fF at ss_cold, and twelve 10/0.5 um varactor devices a side give 2.3 to 2.8
-code steps of small-signal range at the locked corners and at least 1.71 at
-the crossings. At tt the carrier of 2.44 GHz falls on code 7 near 0.9 V of
-control. The model's adjacent bands overlap by at least 116% of a code step
-(ss_cold, Q 6). The transistors' sweep (``make sweep``) tunes monotonically
-at codes 0, 7, 8 and 15 at every corner swept, with a least rise of
-0.11 MHz per 0.1 V step (code 15, ss_cold), and gives codes 7 and 8 an
-overlap of 83% (ss_cold) to 133% (ff_hot). The model's range over the
-control is about 20% wider than the sweep's, so its overlap there reads
-about a third of a step high.
+The band code selects binary-weighted MIM units (8 um MIMs either side of
+a 40 um switch, biased at VMID through 40 kOhm when off), and VCTRL tunes
+three groups of pfet_01v8 varactors a side, each group coupled to the tank
+by its own 0.9 pF MIM. Every device has its source and drain on VSS and
+its well on VCTRL, so its channel cannot invert when its gate sits below
+the control. The groups' gates sit at taps of 0.62, 0.70 and 1.40 V
+(groups of 8, 4 and 12 devices a side), so their C-V transitions tile
+VCTRL from 0.2 to 1.6 V. The taps come from a zero-temperature-coefficient
+copy of the set-point reference's current (its V_BE and delta-V_BE
+branches in ``vco_alc``) into a string of like res_high_po, decoupled by
+MIM, so they follow neither the supply nor the temperature; each gate is
+fed from its tap through about 390 kOhm. The buses that join the bank to
+the tank ports run 62.4 um either way along a met5 pair; the model's
+closed-form estimate of their loop inductance, {{bus_ph}} pH, and of their
+d.c. resistance, 0.37 Ohm, sit in series with the tuning network in every
+whole-circuit run.
+
+At tt the tuning network presents {{cmin}} pF (code 0, 1.6 V) to
+{{cmax}} pF (code 15, 0.2 V) of differential capacitance, and the bank's
+step is {{lsb}} fF ({{tune_run}}). The carrier of 2.44 GHz falls on code 7
+at {{c7_q6}} V with the coil at Q 6 and {{c7_q8}} V at Q 8 (the model at
+tt; the ``push`` runs read {{push_f6}} and {{push_f8}} MHz there). The
+model's adjacent bands overlap by at least {{overlap}} of a code step
+({{overlap_where}}).
 
 .. image:: plots/tuning.png
 
 The plot shows the model's tuning curves at tt, Q 6, and the transistors'
-sweep from ``make sweep`` (``doc/sweep.rst``), both on the extracted core
-and tuning network.
+sweep from ``make sweep`` (``doc/sweep.rst``), each point a settled run of
+its own, both on the extracted core and tuning network. {{sweep_sentence}}
+
+K_VCO
+-----
+
+Over VCTRL 0.2 to 1.6 V at codes 0 and 15 the largest K_VCO is at most
+{{kvco_ratio}} times the least ({{kvco_where}}, the model's swing-averaged
+curves, at most 3 required by the project's row). At tt, Q 6, K_VCO runs
+from {{k0_min}} to {{k0_max}} MHz/V at code 0 and from {{k15_min}} to
+{{k15_max}} MHz/V at code 15; at the 2.44 GHz point it is
+{{k_carrier}} MHz/V.
+
+.. image:: plots/kvco.png
+
+Each group's gate is held by its feed, so above the feed's corner the gate
+no longer follows its tap and the group's coupling MIM shares the control's
+step with the varactor. The model's AC run of the tuning network through
+each group's gate feed gives K_VCO against the modulation frequency: flat
+below about 0.1 MHz, and {{kvco_mod}} of its static value at 100 MHz of
+modulation (tt, Q 6). A synthesiser loop whose bandwidth sits well below
+the feeds' corner sees the static K_VCO; a two-point modulator feeding
+VCTRL above it sees the lower value.
+
+.. image:: plots/kvco_modulation.png
 
 Start-up and the amplitude loop
 -------------------------------

@@ -12,32 +12,22 @@ proc size {name} {
     return $::env(TUNE_[string toupper $name])
 }
 
-# bank switch, gates contacted on top only, ring metal on top for vss
-set p [sky130::sky130_fd_pr__nfet_01v8_defaults]
-dict set p w [size switch_w]
-dict set p nf [size switch_nf]
-dict set p l [size switch_l]
-dict set p botc 0
-dict set p viagt 100
-write_device tune_switch sky130::sky130_fd_pr__nfet_01v8_draw $p
+# a transistor sized by its entries in the table, gates contacted on one side only, ring metal on the
+# side that via names (viagt on top, viagb below)
+proc sized_device {name device prefix via} {
+    set p [sky130::${device}_defaults]
+    dict set p w [size ${prefix}_w]
+    dict set p nf [size ${prefix}_nf]
+    dict set p l [size ${prefix}_l]
+    dict set p botc 0
+    dict set p $via 100
+    write_device $name sky130::${device}_draw $p
+}
 
-# varactor, each with its own n-well tap ring
-set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
-dict set p w [size varactor_w]
-dict set p nf [size varactor_nf]
-dict set p l [size varactor_l]
-dict set p botc 0
-dict set p viagb 100
-write_device tune_varactor sky130::sky130_fd_pr__pfet_01v8_draw $p
-
-# vmid follower
-set p [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults]
-dict set p w [size follower_w]
-dict set p nf [size follower_nf]
-dict set p l [size follower_l]
-dict set p botc 0
-dict set p viagb 100
-write_device tune_follower sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
+# bank switch, ring metal on top for vss; varactor, each with its own n-well tap ring; vmid follower
+sized_device tune_switch sky130_fd_pr__nfet_01v8 switch viagt
+sized_device tune_varactor sky130_fd_pr__pfet_01v8 varactor viagb
+sized_device tune_follower sky130_fd_pr__nfet_01v8_lvt follower viagb
 
 # driver devices, ring metal below for the supply rails
 foreach {name kind w} [list tune_inv_n nfet [size inverter_wn] tune_inv_p pfet [size inverter_wp] \

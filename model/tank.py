@@ -8,6 +8,17 @@ import coil_netlist
 boltzmann = 1.380649e-23
 
 
+def curve_over_control(controls, values, least, message):
+    """A curve as two arrays, refused unless it has at least least points and its controls rise."""
+    controls = np.asarray(controls, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if controls.ndim != 1 or controls.shape != values.shape or len(controls) < least:
+        raise ValueError(message)
+    if np.any(np.diff(controls) <= 0):
+        raise ValueError("controls must rise")
+    return controls, values
+
+
 def coil_admittance(frequency, qcoil, values=None):
     """Differential admittance of the coil's pi network, both ends driven."""
     values = values or coil_netlist.physical_values()
@@ -22,12 +33,8 @@ def swing_average(controls, capacitances, control, gate_amplitude, points=64):
     small-signal curve over control is averaged along the cycle with the sin^2 weight of the
     fundamental's quadrature current.
     """
-    controls = np.asarray(controls, dtype=float)
-    capacitances = np.asarray(capacitances, dtype=float)
-    if controls.ndim != 1 or controls.shape != capacitances.shape or len(controls) < 2:
-        raise ValueError("controls and capacitances must be one curve of at least two points")
-    if np.any(np.diff(controls) <= 0):
-        raise ValueError("controls must rise")
+    controls, capacitances = curve_over_control(controls, capacitances, 2,
+                                                "controls and capacitances must be one curve of at least two points")
     if gate_amplitude < 0:
         raise ValueError("the gate's swing must not be negative")
     if control - gate_amplitude < controls[0] - 1e-9 or control + gate_amplitude > controls[-1] + 1e-9:
@@ -97,12 +104,8 @@ def bus_resistance(length, width, sheet):
 
 def kvco_ratio(controls, frequencies):
     """Largest over least slope of a tuning curve; the curve must rise everywhere."""
-    controls = np.asarray(controls, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if controls.ndim != 1 or controls.shape != frequencies.shape or len(controls) < 3:
-        raise ValueError("a tuning curve needs at least three points of control and frequency")
-    if np.any(np.diff(controls) <= 0):
-        raise ValueError("controls must rise")
+    controls, frequencies = curve_over_control(controls, frequencies, 3,
+                                               "a tuning curve needs at least three points of control and frequency")
     slopes = np.diff(frequencies) / np.diff(controls)
     if slopes.min() <= 0:
         worst = controls[int(np.argmin(slopes))]

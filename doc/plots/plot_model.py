@@ -41,6 +41,18 @@ def read_curves(path, with_modulation=False):
     return tuning, noise
 
 
+def finish(figure, axis, xlabel, ylabel, title, name, legend=8):
+    # labels, a legend where the plot has one, and the file under doc/plots
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=8)
+    if legend:
+        axis.legend(fontsize=legend, ncol=2 if legend < 8 else 1)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(root / "doc" / "plots" / name, dpi=100)
+
+
 def slopes(points):
     # kvco between neighbouring points, in MHz/V, at the midpoint of each step
     return [((a[0] + b[0]) / 2, (b[1] - a[1]) / (b[0] - a[0]) / 1e6) for a, b in zip(points, points[1:])]
@@ -57,13 +69,8 @@ for path in sorted((root / "build" / "sweep" / "tt").glob("spec/sweep/*/sweep.tx
     controls, frequencies = zip(*points)
     axis.plot(controls, [f / 1e9 for f in frequencies], "o", color="tab:red", markersize=3)
 axis.axhspan(2.35, 2.55, color="0.93", zorder=0)
-axis.set_xlabel("VCTRL, V", fontsize=8)
-axis.set_ylabel("frequency, GHz", fontsize=8)
-axis.tick_params(labelsize=8)
-axis.set_title("Tuning at tt, coil Q 6: model, codes 0 to 15 (lines, codes 0, 7, 15 in blue),\n"
-               "transistor sweep of codes 0, 7, 15 (dots); grey band: 2.35 to 2.55 GHz", fontsize=8)
-figure.tight_layout()
-figure.savefig(root / "doc" / "plots" / "tuning.png", dpi=100)
+finish(figure, axis, "VCTRL, V", "frequency, GHz", "Tuning at tt, coil Q 6: model, codes 0 to 15 (lines, codes 0, "
+       "7, 15 in blue),\ntransistor sweep of codes 0, 7, 15 (dots); grey band: 2.35 to 2.55 GHz", "tuning.png", legend=0)
 
 figure, axis = plt.subplots(figsize=(5.5, 4.0))
 styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
@@ -80,29 +87,18 @@ for code, colour in ((0, "tab:blue"), (15, "tab:red")):
         continue
     points = slopes(swept[code])
     axis.plot([p[0] for p in points], [p[1] for p in points], "o", color=colour, markersize=3)
-axis.set_xlabel("VCTRL, V", fontsize=8)
-axis.set_ylabel("K_VCO, MHz/V", fontsize=8)
 axis.set_ylim(bottom=0)
-axis.tick_params(labelsize=8)
-axis.legend(fontsize=6, ncol=2)
-axis.set_title("K_VCO against VCTRL, coil Q 6: the model's swing-averaged curves (lines)\n"
-               "and the transistor sweep at tt (dots)", fontsize=8)
-figure.tight_layout()
-figure.savefig(root / "doc" / "plots" / "kvco.png", dpi=100)
+finish(figure, axis, "VCTRL, V", "K_VCO, MHz/V", "K_VCO against VCTRL, coil Q 6: the model's swing-averaged curves "
+       "(lines)\nand the transistor sweep at tt (dots)", "kvco.png", legend=6)
 
 figure, axis = plt.subplots(figsize=(5.0, 3.5))
 for quality, colour in ((6, "tab:red"), (8, "tab:blue")):
     _, _, modulation = read_curves(next(models.glob(f"tt_qcoil_{quality}*")) / "model_curves.txt", True)
     axis.semilogx([m[0] for m in modulation], [m[1] for m in modulation], "o-", color=colour, markersize=3,
                   label=f"coil Q {quality}")
-axis.set_xlabel("modulation frequency of VCTRL, Hz", fontsize=8)
-axis.set_ylabel("K_VCO over its static value", fontsize=8)
-axis.tick_params(labelsize=8)
-axis.legend(fontsize=8)
-axis.set_title("K_VCO against modulation frequency at tt, 2.44 GHz (model,\n"
-               "AC run of the tuning network through each group's gate feed)", fontsize=8)
-figure.tight_layout()
-figure.savefig(root / "doc" / "plots" / "kvco_modulation.png", dpi=100)
+finish(figure, axis, "modulation frequency of VCTRL, Hz", "K_VCO over its static value",
+       "K_VCO against modulation frequency at tt, 2.44 GHz (model,\nAC run of the tuning network through each "
+       "group's gate feed)", "kvco_modulation.png")
 
 figure, axis = plt.subplots(figsize=(5.0, 3.5))
 for quality, colour in ((6, "tab:red"), (8, "tab:blue")):
@@ -110,11 +106,6 @@ for quality, colour in ((6, "tab:red"), (8, "tab:blue")):
     offsets, values = zip(*noise)
     axis.semilogx(offsets, values, "o-", color=colour, label=f"coil Q {quality}", markersize=4)
 axis.axhline(-108, color="0.5", linestyle="--", linewidth=0.8)
-axis.set_xlabel("offset from the carrier, Hz", fontsize=8)
-axis.set_ylabel("phase noise, dBc/Hz", fontsize=8)
-axis.tick_params(labelsize=8)
-axis.legend(fontsize=8)
-axis.set_title("Phase noise at tt, 2.44 GHz, estimated from .noise\n(dashed: the -108 dBc/Hz limit at 1 MHz)", fontsize=8)
-figure.tight_layout()
-figure.savefig(root / "doc" / "plots" / "phase_noise.png", dpi=100)
+finish(figure, axis, "offset from the carrier, Hz", "phase noise, dBc/Hz",
+       "Phase noise at tt, 2.44 GHz, estimated from .noise\n(dashed: the -108 dBc/Hz limit at 1 MHz)", "phase_noise.png")
 print("wrote doc/plots/tuning.png, kvco.png, kvco_modulation.png and phase_noise.png")
