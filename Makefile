@@ -87,15 +87,17 @@ test: unit signoff
 SWEEP = build/sweep
 SWEEP_CONTROLS = 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6
 
-# the runs start together, each writing its own folder and log, and a failed one is recorded, not fatal
+# the sweep's points run one corner at a time, each on as many workers as signoff sim starts; then freq's
+# three corners and the model run side by side, four runs on the machine. Started all at once they left
+# freq and the model short of their 30 minute time-outs on 8 cores. A failed run is recorded, not fatal.
 sweep: $(LAYOUT_GDS) $(CTRL_NETLIST)
 	rm -rf $(SWEEP)
 	mkdir -p $(SWEEP)
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt \
-		> $(SWEEP)/tt.log 2>&1 & \
+		> $(SWEEP)/tt.log 2>&1 || true
 	for corner in ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) sweep --corner $$corner --at code=0,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/$$corner \
-			> $(SWEEP)/$$corner.log 2>&1 & done; \
+			> $(SWEEP)/$$corner.log 2>&1 || true; done
 	for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) freq --corner $$corner --at qcoil=6 --out $(SWEEP)/freq_$$corner > $(SWEEP)/freq_$$corner.log 2>&1 & done; \
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at qcoil=6 --out $(SWEEP)/model_tt > $(SWEEP)/model_tt.log 2>&1 & \

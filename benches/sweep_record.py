@@ -8,6 +8,10 @@ from sweep import CONTROLS, curve, least_step, read_rows, slopes
 
 CODES = (0, 7, 8, 15)
 
+# the cross-checks the sweep is held to: freq's static figures, and the model's kvco at every step at tt
+FREQ_ALLOWED_PCT = 0.1
+KVCO_ALLOWED_PCT = 20.0
+
 # freq's four static cases by code and control
 FREQ_FIGURES = {(15, 0.2): "f_low_ghz", (15, 1.6): "f_15_high_ghz", (0, 1.6): "f_high_ghz", (0, 0.2): "f_0_low_ghz"}
 
@@ -120,8 +124,10 @@ def table(label, found, figures=None, model=None):
     if figures is not None:
         try:
             error, (code, control) = freq_error(found, figures)
+            verdict = "met" if error <= FREQ_ALLOWED_PCT else "missed"
             lines.append(f"Against the freq bench's static runs at codes 0 and 15, both control ends: at most "
-                         f"{error:.3f}% apart (code {code} at {control:.1f} V).")
+                         f"{error:.3f}% apart (code {code} at {control:.1f} V); at most {FREQ_ALLOWED_PCT:g}% "
+                         f"allowed, {verdict}.")
         except ValueError as error:
             failures.append(f"freq comparison: {error}")
         lines.append("")
@@ -132,7 +138,9 @@ def table(label, found, figures=None, model=None):
                 continue
             try:
                 error, control = kvco_error(points, model[code])
-                lines.append(f"Code {code}: kvco at most {error:.1f}% from the model's, at the step from {control:.1f} V.")
+                verdict = "met" if error <= KVCO_ALLOWED_PCT else "missed"
+                lines.append(f"Code {code}: kvco at most {error:.1f}% from the model's, at the step from {control:.1f} V; "
+                             f"at most {KVCO_ALLOWED_PCT:g}% allowed, {verdict}.")
             except ValueError as error:
                 failures.append(f"model comparison, code {code}: {error}")
         lines.append("")

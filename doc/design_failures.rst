@@ -555,6 +555,35 @@ below the grounded source and drain, the channel inverted, and the
 curves rose again at large offsets, which the circuit never sees. The
 sweeps now hold the control at 1.9 V, so that no tap falls below 0.2 V.
 
+The model's K_VCO sits about 0.05 V low against the transistors'
+------------------------------------------------------------------
+The settled sweep at tt (``doc/sweep.rst``) and the model agree on each
+band's ends to 0.8% and on its range over the control to 0.1 MHz, but the
+model's K_VCO peaks and dips sit about 0.05 V lower in control than the
+transistors', so at the steps nearest the control's ends the two differ by
+up to 23 to 25% (code 0, 7 and 15, step from 1.5 V), against the 20% the
+cross-check allows. The model's group curves had been taken with the
+control held at 1.9 V, so each varactor's source and drain sat 1.9 V below
+its well instead of the control's own value; they are now taken at every
+control of the grid with the tap swept about its level. That moved the
+model's ratio at tt, code 0, only from 2.149 to 2.124 (``bands`` at tt,
+Q 6, extracted), so the body's bias was not the cause. Not yet tried: a
+gate swing that is not sinusoidal, whose mean, not its midpoint, sits at
+the tap. The miss is listed in ``signoff/pending``.
+
+The sweep started every run at once
+-----------------------------------
+A first ``make sweep`` started its three corners' points, ``freq`` at
+three corners and the model together, about 28 ngspice runs on 8 cores,
+while a ``make signoff`` ran beside it. Every point of the sweep finished,
+but ``freq`` and the model, each one long run, passed their 30 minute
+time-outs and gave no figure, so the record could compare nothing. The
+target now runs the sweep's corners one after another and only ``freq``
+and the model side by side, and a sweep is not run beside a sign-off. The
+record of this revision, ``doc/sweep.rst``, takes its points from that
+first run and ``freq`` and the model from the same commands run again
+afterwards, with the new model's group curves.
+
 Capacitance tests passed on pytest's absolute tolerance
 -------------------------------------------------------
 A known-answer test of the groups' swing average passed while the model

@@ -29,9 +29,10 @@ GRID_START = 0.2
 GRID_STEP = 0.05
 GRID_POINTS = 29
 GROUPS = 3
-GROUP_CONTROL = 1.9
-GROUP_START = -2.0
-GROUP_POINTS = 75
+# each group's tap is swept this far either side of its level, at every control of the grid
+LOCAL_SPAN = 0.45
+LOCAL_STEP = 0.05
+LOCAL_POINTS = 19
 KVCO_CODES = (0, 15)
 
 # the core's gate bias settles within 60 ns of a drive; ten cycles are then read
@@ -152,7 +153,8 @@ def by_offset(rows, what):
 
 class Tuning:
     """Small-signal capacitance, loss and gate coupling of the tuning network over code and control, with
-    each varactor group's own capacitance over its well less its gate."""
+    each varactor group's own capacitance over its tap's departure from its level at every control of the
+    grid, its body biased as in the circuit."""
 
     def __init__(self, records):
         self.curves = {}
@@ -165,15 +167,22 @@ class Tuning:
             if len(points) != GRID_POINTS:
                 raise BenchError(f"code {code} has {len(points)} points, not {GRID_POINTS}")
         self.taps = records["taps"][0]
-        self.groups = {}
-        for group, offset, capacitance in records["group"]:
-            self.groups.setdefault(int(round(group)), []).append((offset, capacitance))
-        if sorted(self.groups) != list(range(GROUPS)):
+        self.controls = self.column(0, 0)
+        local = {}
+        for group, control, delta, capacitance in records["group"]:
+            index = int(round((control - GRID_START) / GRID_STEP))
+            local.setdefault(int(round(group)), {}).setdefault(index, []).append((delta, capacitance))
+        if sorted(local) != list(range(GROUPS)):
             raise BenchError("the group curves do not hold every varactor group")
-        for group, points in self.groups.items():
-            points.sort()
-            if len(points) != GROUP_POINTS:
-                raise BenchError(f"group {group} has {len(points)} points, not {GROUP_POINTS}")
+        self.groups = {}
+        for group, by_control in local.items():
+            if sorted(by_control) != list(range(GRID_POINTS)):
+                raise BenchError(f"group {group} has curves at {len(by_control)} controls, not {GRID_POINTS}")
+            for index, points in by_control.items():
+                if len(points) != LOCAL_POINTS:
+                    raise BenchError(f"group {group} has {len(points)} points at one control, not {LOCAL_POINTS}")
+                points.sort()
+            self.groups[group] = [by_control[index] for index in range(GRID_POINTS)]
 
     def column(self, code, index):
         return [point[index] for point in self.curves[code]]
@@ -183,17 +192,24 @@ class Tuning:
         values = self.column(code, index)
         return float(tank.np.interp(control, controls, values))
 
+    def swing_correction(self, group, index, gate, shift):
+        """The group's capacitance at one control of the grid averaged over its gate's swing about its
+        shifted tap, less its small-signal value at its level."""
+        deltas = [point[0] for point in self.groups[group][index]]
+        values = [point[1] for point in self.groups[group][index]]
+        return tank.swing_average(deltas, values, shift, gate) - float(tank.np.interp(0.0, deltas, values))
+
     def capacitance(self, code, control, peak, shifts=(0.0,) * GROUPS):
         """Capacitance seen by the fundamental: each group's curve is averaged over its own gate swing, its
         coupling's share of half the differential peak; shifts move the groups' taps."""
         total = self.at(code, control, 1)
+        place = float(tank.np.interp(control, self.controls, range(GRID_POINTS)))
+        low = min(int(place), GRID_POINTS - 2)
+        weight = place - low
         for group in range(GROUPS):
-            offsets = [point[0] for point in self.groups[group]]
-            values = [point[1] for point in self.groups[group]]
             gate = self.at(code, control, 3 + group) * peak / 2
-            offset = control - self.taps[group]
-            total += tank.swing_average(offsets, values, offset - shifts[group], gate)
-            total -= float(tank.np.interp(offset, offsets, values))
+            total += (1 - weight) * self.swing_correction(group, low, gate, shifts[group]) \
+                + weight * self.swing_correction(group, low + 1, gate, shifts[group])
         return total
 
     def conductance(self, code, control):
@@ -260,11 +276,10 @@ def main(arguments):
     # tuning network over code and control
     body = (DECKS / "tune.sp").read_text()
     for key, value in (("@POINTS@", GRID_POINTS), ("@START@", GRID_START), ("@STEP@", GRID_STEP), ("@FREQUENCY@", CARRIER),
-                       ("@GROUP_CONTROL@", GROUP_CONTROL), ("@GROUP_START@", GROUP_START),
-                       ("@GROUP_POINTS@", GROUP_POINTS)):
+                       ("@LOCAL_POINTS@", LOCAL_POINTS), ("@LOCAL_SPAN@", LOCAL_SPAN), ("@LOCAL_STEP@", LOCAL_STEP)):
         body = body.replace(key, str(value))
     run_deck(folder, "tune", body, extra=TAPS)
-    tuning = Tuning(read_records(folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 3}))
+    tuning = Tuning(read_records(folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 4}))
     bus = bus_estimate()
     print(f"model: tank buses of the tuning network, {bus * 1e12:.1f} pH and {bus_resistance_estimate() * 1e3:.0f} mOhm "
           "in series with it; the resistance adds under 1% to the tank's loss and the model leaves it out")

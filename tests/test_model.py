@@ -222,9 +222,12 @@ def tuning_records(ratio, group_curve):
             control = bench.GRID_START + bench.GRID_STEP * index
             records["tune"].append([code, control, 2e-12, 1e-4, ratio, ratio, ratio])
     for group in range(bench.GROUPS):
-        for index in range(bench.GROUP_POINTS):
-            offset = bench.GROUP_START + bench.GRID_STEP * index
-            records["group"].append([group, offset, group_curve(group, offset)])
+        for index in range(bench.GRID_POINTS):
+            control = bench.GRID_START + bench.GRID_STEP * index
+            for step in range(bench.LOCAL_POINTS):
+                delta = -bench.LOCAL_SPAN + bench.LOCAL_STEP * step
+                offset = control - (records["taps"][0][group] + delta)
+                records["group"].append([group, control, delta, group_curve(group, offset)])
     return records
 
 
@@ -240,16 +243,47 @@ def test_tuning_averages_each_group_over_its_own_swing():
 
     # group 0 alone moves, by its own curve averaged over a 0.32 V swing (0.8 of half the 0.8 V peak)
     # about its offset from its own 0.6 V tap, on both sides of its step
+    # at two controls of the grid, on both sides of its step
     tuning = bench.Tuning(tuning_records(0.8, step))
-    offsets = [bench.GROUP_START + bench.GRID_STEP * index for index in range(bench.GROUP_POINTS)]
+    offsets = [-2.0 + bench.GRID_STEP * index for index in range(100)]
     values = [step(0, offset) for offset in offsets]
-    for control in (0.86, 0.54):
-        expected = tank.swing_average(offsets, values, control - 0.6, 0.32) - float(np.interp(control - 0.6, offsets, values))
-        assert abs(expected) > 1e-15
-        assert tuning.capacitance(0, control, 0.8) - 2e-12 == pytest.approx(expected, rel=1e-6, abs=0)
+
+    def expected(control, swing=0.32):
+        return tank.swing_average(offsets, values, control - 0.6, swing) - float(np.interp(control - 0.6, offsets, values))
+
+    for control in (0.85, 0.55):
+        assert abs(expected(control)) > 1e-15
+        assert tuning.capacitance(0, control, 0.8) - 2e-12 == pytest.approx(expected(control), rel=1e-6, abs=0)
+    # between them, the corrections of the two nearest controls, weighted by distance
+    between = 0.6 * expected(0.85) + 0.4 * expected(0.9)
+    assert expected(0.85) != pytest.approx(expected(0.9), rel=0.05, abs=0)
+    assert tuning.capacitance(0, 0.87, 0.8) - 2e-12 == pytest.approx(between, rel=1e-6, abs=0)
     # a swing twice as large, as if the whole peak reached the gate, gives another answer
-    wrong = tank.swing_average(offsets, values, 0.26, 0.64) - float(np.interp(0.26, offsets, values))
-    assert tuning.capacitance(0, 0.86, 0.8) - 2e-12 != pytest.approx(wrong, rel=0.05, abs=0)
+    assert tuning.capacitance(0, 0.85, 0.8) - 2e-12 != pytest.approx(expected(0.85, 0.64), rel=0.05, abs=0)
+
+
+def test_tuning_reads_each_group_at_its_own_control():
+    # group 0's curve flattened at the 0.55 V control alone: the correction vanishes there and stays at
+    # the other controls, so each control reads its own curve
+    def step(group, offset):
+        return 20e-15 if group == 0 and offset < 0.1 else 10e-15
+
+    whole = bench.Tuning(tuning_records(0.8, step))
+    records = tuning_records(0.8, step)
+    for row in records["group"]:
+        if row[0] == 0 and abs(row[1] - 0.55) < 1e-9:
+            row[3] = 10e-15
+    cut = bench.Tuning(records)
+    assert whole.capacitance(0, 0.55, 0.8) != pytest.approx(2e-12, rel=1e-4, abs=0)
+    assert cut.capacitance(0, 0.55, 0.8) == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert cut.capacitance(0, 0.85, 0.8) == pytest.approx(whole.capacitance(0, 0.85, 0.8), rel=1e-12, abs=0)
+
+
+def test_tuning_refuses_a_group_short_of_a_control(tmp_path):
+    records = tuning_records(0.8, lambda group, offset: 10e-15)
+    records["group"] = [row for row in records["group"] if not (row[0] == 1 and abs(row[1] - 0.9) < 1e-9)]
+    with pytest.raises(bench.BenchError):
+        bench.Tuning(records)
 
 
 def test_tuning_refuses_a_missing_group(tmp_path):

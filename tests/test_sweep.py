@@ -131,3 +131,20 @@ def test_freq_figures_are_read_and_a_missing_one_refused(tmp_path):
     (run / "run.log").write_text("\n".join(names[:3]) + "\n")
     with pytest.raises(ValueError):
         sweep_record.read_freq(tmp_path)
+
+
+def test_record_judges_the_cross_checks_on_both_sides_of_their_bounds():
+    model = {0: list(zip(sweep.CONTROLS, [2.40e9 + 5e6 * k for k in range(15)]))}
+    figures = {(0, 0.2): 2.40e9, (0, 1.6): 2.47e9}
+    for rise, static_error, kvco_verdict, freq_verdict in ((5.5e6, 0.0, "met", "met"), (6.5e6, 0.002, "missed", "missed")):
+        # every step 10% or 30% steeper than the model's; freq's figure 0 or 0.2% off at 0.2 V
+        frequencies = [2.40e9 + rise * k for k in range(15)]
+        found = {0: list(zip(sweep.CONTROLS, frequencies))}
+        static = dict(figures)
+        static[(0, 0.2)] = 2.40e9 * (1 + static_error)
+        static[(0, 1.6)] = frequencies[-1]
+        lines, failures = sweep_record.table("tt", found, static, model)
+        text = "\n".join(lines)
+        assert not failures
+        assert f"at most 20% allowed, {kvco_verdict}" in text
+        assert f"at most 0.1% allowed, {freq_verdict}" in text

@@ -51,24 +51,30 @@ while code <= 15
   let code = code + 1
 end
 
-* each group alone: its tap swept with the control held, so that only its capacitance moves with
-* the control less its tap
+* each group alone, at every control of the grid: its tap swept a little either side of its level, as
+* its gate swings in the circuit, with its source and drain at vss and its well at that control, so that
+* the body's bias is the circuit's; the gate never comes near inverting
 alterparam code = 0
 reset
-alter vcontrol dc = @GROUP_CONTROL@
 foreach group 0 1 2
+  let index = $group + 1
   let k = 0
-  while k < @GROUP_POINTS@
-    let offset = @GROUP_START@ + k * @STEP@
-    let level = @GROUP_CONTROL@ - offset
-    alter vtap{$group}source dc = $&level
-    ac lin 1 @FREQUENCY@ @FREQUENCY@
-    let c = real(imag(-i(vdrivep)) / (2 * pi * @FREQUENCY@))
-    echo "group $group $&offset $&c" >> tune.txt
-    destroy
+  while k < @POINTS@
+    let control = @START@ + k * @STEP@
+    alter vcontrol dc = $&control
+    let j = 0
+    while j < @LOCAL_POINTS@
+      let delta = -@LOCAL_SPAN@ + j * @LOCAL_STEP@
+      let level = $levels[$&index] + delta
+      alter vtap{$group}source dc = $&level
+      ac lin 1 @FREQUENCY@ @FREQUENCY@
+      let c = real(imag(-i(vdrivep)) / (2 * pi * @FREQUENCY@))
+      echo "group $group $&control $&delta $&c" >> tune.txt
+      destroy
+      let j = j + 1
+    end
     let k = k + 1
   end
-  let index = $group + 1
   alter vtap{$group}source dc = $levels[$&index]
 end
 .endc
