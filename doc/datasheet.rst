@@ -40,7 +40,10 @@ Pins
      - 20 uA reference current, drawn out of the pin by a cascoded sink
    * - VCTRL
      - analog input
-     - control voltage, 0.2 to 1.6 V; frequency rises with it
+     - control voltage, 0.2 to 1.6 V over the tuning range; frequency
+       rises with it. Any level from 0 V to VDD keeps every varactor
+       terminal pair within 1.95 V (``rail_stress``), so VCTRL may rest at
+       either rail, for example while the loop is open
    * - B0 to B3
      - input
      - band code, B3 the MSB; code 0 is the highest band
@@ -84,8 +87,10 @@ sinks and the buffer are cut, and the loop's output (VSTEER) is preset.
 When EN rises the core starts on the tail's fixed part and the preset, and
 about 15 ns later the loop takes over and trims the steered part of the
 tail until the detector matches its replica plus the set point. The band
-code selects binary-weighted MIM units, and VCTRL tunes a MIM-coupled pfet
-varactor pair within the band.
+code selects binary-weighted MIM units, and VCTRL tunes three MIM-coupled
+groups of pfet varactors within the band (see Tuning plan). The varactors'
+gate levels come from the amplitude loop's reference, which stays on while
+EN is low, so they are settled at enable.
 
 The register in ``vco_ctrl`` loads b_in when load is high at a rising edge
 of clk. b_in and load must come from clk's domain with the setup and hold

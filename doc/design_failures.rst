@@ -451,6 +451,29 @@ to 3% at both 1.62 V crossings. A sweep of the reference's ratio r2/r1 from
 resistors are now twice as long, so that every unit runs at 0.55 uA, and
 the worst tap error fell to 21.6 mV (ff_res_high_hot).
 
+The tap mirror's gates slowed the reference's start-up
+-----------------------------------------------------
+With eight 16/16 tap mirror units on the reference's gate (about 17 pF of
+gate) beside its 1.6 pF MIM, and the reference's resistors twice as long,
+the ``reference_startup`` bench read 4.30 to 4.73 us at the locked corners
+and up to 4.96 us at the crossings, against 4 us (``make signoff`` of this
+revision). The units are now 12/12 and the gate's MIM is gone, since the
+units' own capacitance compensates the loop: 3.35 to 3.52 us at the locked
+corners and at most 3.70 us at the crossings, with a phase margin of at
+least 77.9 degrees (schematic runs of ``reference_startup`` and
+``reference_loop``). The top tap's 3 sigma mismatch grows from about 35 to
+about 47 mV.
+
+The crossings with hot, high resistance left VMID slow
+------------------------------------------------------
+In the same sign-off the crossings configuration (schematic) read VMID
+6.97 mV off at ff, 1.62 V, 125 C, passives high, and 5.39 mV at tt, 125 C,
+passives high, 200 ns after code 15 to 0, against 5 mV: the VMID follower's
+load had been lengthened to 150 um to pay for the stronger VGATE string,
+and at 125 C with high resistance its current and gm were lowest. The load
+is back at 120 um (4.62 and 3.58 mV there), and the standby current is
+99.2 uA at tt (extracted ``standby`` run), under its 100 uA row by 0.8 uA.
+
 A band switch pulled VMID and VGATE down for microseconds
 ---------------------------------------------------------
 The ``band_switch`` bench (tuning network alone, taps from the loop block)
@@ -496,7 +519,7 @@ constant near 45 ns while the switches' channels formed and drew charge.
 The bank's bias resistors are now 40 kOhm (the tune bench still reads a
 least Q of 84 at tt), the VGATE string carries about 12 uA, and the VMID
 follower's load and VMIDREF's string were lengthened to keep the standby
-current at 97.9 uA (``standby`` bench, tt, schematic). The extracted
+current at 97.9 uA (``standby`` bench, tt). The extracted
 network then read 2.1, 3.3 and 1.9 mV at tt, ss_cold and ff_hot (the
 ``band_switch`` bench, VMID from code 15 to 0 at worst).
 

@@ -494,8 +494,10 @@ decks of single devices, and reported the following. No limit was eased.
      - At VCTRL 1.98 V the top gate passes 1.95 V once the top tap's
        mismatch (3 sigma about 67 mV with 8/8 units) is counted.
      - moderate
-     - The tap mirror's units are 16/16, which halves their mismatch. The
-       stress row holds the typical taps; the mismatch is not in it.
+     - The tap mirror's units are 12/12 (16/16 slowed the reference's
+       start-up past its 4 us row), which cuts their mismatch to about
+       47 mV at 3 sigma. The stress row holds the typical taps; the
+       mismatch is not in it.
      - rail_stress (typical taps).
    * - S3
      - A large common-mode step of the tank at enable would lift the gates

@@ -14,7 +14,7 @@ SIZES = {
     "follower_w": 5.0, "follower_nf": 2, "follower_l": 0.5,
     "mim_bank": 8, "mim_coupling": 21, "mim_padding": 13.6, "mim_decap": 21, "mim_control": 30,
     "res_bank": 40.0, "res_feed": 390.0, "res_tap": 17.3, "res_gate": 140.7, "res_ref": 270.0, "res_refb": 960.0,
-    "res_load": 150.0,
+    "res_load": 120.0,
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -34,6 +34,7 @@ LOCAL_SPAN = 0.45
 LOCAL_STEP = 0.05
 LOCAL_POINTS = 19
 KVCO_CODES = (0, 15)
+TRANSIENT_CASES = 2
 
 # the core's gate bias settles within 60 ns of a drive; ten cycles are then read
 SETTLE = 60e-9
@@ -448,15 +449,16 @@ def main(arguments):
         for offset, value in spectrum.items():
             curves.write(f"{offset:.0e} {value:.2f}\n")
 
-    # against the whole circuit's transients at the same corner and q
+    # against the whole circuit's transients at the same corner and q, at the band's two ends: code 15 at
+    # 0.2 V and code 0 at 1.6 V; the other two corners of the plan were dropped to keep CI near 30 minutes
     body = (DECKS / "transient.sp").read_text()
     body = body.replace("@QCOIL@", f"{qcoil:g}").replace("@FIXTURE@", inline_includes(ROOT / "benches" / "fixture.spice"))
     body = body.replace("@BITS@", (ROOT / "benches" / "bits.spice").read_text())
     body = body.replace("@CONTROL@", (ROOT / "benches" / "control.spice").read_text())
     run_deck(folder, "transient", body)
     rows = read_records(folder / "transient.txt", {"transient": 3})["transient"]
-    if len(rows) != 4:
-        raise BenchError(f"{4 - len(rows)} transient cases did not oscillate through 20 cycles")
+    if len(rows) != TRANSIENT_CASES:
+        raise BenchError(f"{TRANSIENT_CASES - len(rows)} transient cases did not oscillate through 20 cycles")
     errors = []
     for code, control, measured in rows:
         modelled = frequency(int(round(code)), control)

@@ -83,7 +83,8 @@ xnhd end enbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xm1 nodea gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xm2 nodeb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xm3 vbrep gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 nf=5 ad=6.96 as=6.96 pd=51.48 ps=51.48
-xcg gate vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* the gate's own mim is gone: the tap mirror's 8 units hold about 10 pF on it, which compensates the
+* loop alone, and with the mim the reference took 4.3 to 4.7 us to settle
 
 * v_be branch; every resistor is res_high_po, so that the set point is a ratio of like resistors
 xq1 vss vss nodea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -111,15 +112,16 @@ xr4 vbdet vss vss sky130_fd_pr__res_high_po w=0.35 l=345.42
 
 * varactor taps, about 4.4 uA into a string of like resistors, so that each tap is a resistor ratio
 * times a current flat over temperature; the top tap at 1.40 V leaves its mirror 0.22 V at 1.62 V, and
-* the units are 16/16 so that their mismatch moves the top tap by about 35 mV at 3 sigma
-xmt0 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt1 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt2 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt3 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt4 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt5 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt6 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmt7 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the units are 12/12 so that their mismatch moves the top tap by about 47 mV at 3 sigma; at 16/16 (35 mV)
+* their gates slowed the reference's start-up past 4 us
+xmt0 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt1 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt2 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt3 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt4 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt5 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt6 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt7 vtap2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrt2 vtap2 vtap1 vss sky130_fd_pr__res_high_po w=0.35 l=153.65
 xrt1 vtap1 vtap0 vss sky130_fd_pr__res_high_po w=0.35 l=17.56
 xrt0 vtap0 vss vss sky130_fd_pr__res_high_po w=0.35 l=136.08

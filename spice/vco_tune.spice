@@ -231,9 +231,9 @@ xrrefb vmidref vss vss sky130_fd_pr__res_high_po w=0.35 l=960
 
 * vmid biases the off units near mid-supply through a follower, because a band switch recharges up to
 * 30 unit nodes from it at once and the string alone took microseconds to recover; its last few mV settle
-* with the follower's gm, so its load draws about 4 uA
+* with the follower's gm, so its load draws about 5 uA, which hot crossings with high resistance need
 xmidf vdd vmidref vmid vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrmidload vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrmidload vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * fixed padding, 0.75 pF, cut from 0.81 pF once the staggered varactor and the redrawn network were extracted; it places
 * code 8 at 0.9 V near 2.40 GHz at tt and leaves about 2% to each band edge at ff_hot and ss_cold

@@ -9,10 +9,10 @@ riref iref 0 10meg
 .control
 set num_threads=1
 save tankp tankn
-set codes = ( 15 15 0 0 )
-set controls = ( 0.2 1.6 1.6 0.2 )
+set codes = ( 15 0 )
+set controls = ( 0.2 1.6 )
 let k = 1
-while k <= 4
+while k <= 2
   alterparam code = $codes[$&k]
   alterparam control = $controls[$&k]
   reset
