@@ -101,8 +101,9 @@ reset_n rises.
 Electrical characteristics
 --------------------------
 
-Figures from the ``make signoff`` of this revision (extracted core and
-tuning network) unless the source says otherwise.
+Figures from the ``make signoff`` of this revision, run by ``.ci/run`` on a
+clean clone (extracted core and tuning network), unless the source says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -113,35 +114,39 @@ tuning network) unless the source says otherwise.
      - Source
    * - lowest frequency, codes 0 to 15, VCTRL 0.2 to 1.6 V
      - at most 2.35 GHz
-     - 2.303 GHz, ff_hot, Q 8
+     - 2.260 GHz, ff_hot, Q 8
      - extracted
    * - highest frequency
      - at least 2.55 GHz
-     - 2.700 GHz, ss_cold, Q 6
+     - 2.678 GHz, ss_cold, Q 6
      - extracted
-   * - code 8 at VCTRL 0.9 V, tt
+   * - code 8 at VCTRL 0.9 V, tt (``top``)
      - 2.35 to 2.55 GHz
-     - 2.387 GHz at Q 6, 2.401 GHz at Q 8
+     - 2.376 GHz at Q 6, 2.389 GHz at Q 8
      - extracted
    * - overlap of adjacent codes over VCTRL, share of the code step
      - at least 20%
-     - 116%, ss_cold, Q 6
+     - 238%, ss_cold, Q 6
+     - model
+   * - K_VCO, largest over least over VCTRL 0.2 to 1.6 V, codes 0 and 15
+     - at most 3 (project's row)
+     - 3.08, ff_hot, Q 8 (missed; 2.16 at tt, 2.60 at ss_cold)
      - model
    * - differential tank amplitude, peak
      - 0.64 to 0.96 V
-     - 0.760 to 0.795 V (ss_cold to ff_hot)
+     - 0.747 to 0.814 V
      - extracted
    * - the same over 6 mismatch samples at tt
      - 0.64 to 0.96 V
-     - 0.762 to 0.794 V
+     - 0.771 to 0.790 V
      - extracted
    * - start-up to 90% of the swing, from enable
      - at most 200 ns
-     - 87.5 ns, ss_cold, Q 6
+     - 91.5 ns, ss_cold, Q 6
      - extracted
    * - overshoot of the start-up envelope
      - at most 15%
-     - 0.39%, ss_cold, Q 6
+     - 0.50%, ss_cold, Q 6
      - extracted
    * - loop's ring after a step of the tank's loss
      - at most 15%
@@ -149,39 +154,55 @@ tuning network) unless the source says otherwise.
      - extracted
    * - phase noise at 1 MHz from 2.44 GHz, tt
      - at most -108 dBc/Hz
-     - -113.9 dBc/Hz, Q 6
+     - -112.6 dBc/Hz, Q 6
      - model, estimate
-   * - power at tt, 1.8 V, 27 C, Q 6
+   * - power at tt, 1.8 V, 27 C
      - at most 20 mW
-     - 8.62 mW
+     - 9.31 mW, Q 6
      - extracted
    * - swing at the divider's input, peak differential
      - at least 0.3 V
-     - 0.509 V, ss_cold, Q 8
+     - 0.497 V, ss_cold, Q 8
      - extracted
-   * - model's frequency against the transistors, codes 0 and 15
+   * - model's frequency against the transistors, code 15 at 0.2 V and code 0 at 1.6 V
      - at most 1%
-     - 0.69%, ff_hot, Q 8
+     - 0.74%, tt, Q 6
      - model and extracted
-   * - supply pushing at 2.44 GHz, tt
+   * - supply pushing at 2.44 GHz, tt (code 7, 1.2 V at Q 6, 1.07 V at Q 8)
      - at most 40 MHz/V (stretch)
-     - 26.1 MHz/V, Q 8
+     - 1.19 MHz/V, Q 6, at 2439.8 MHz
      - extracted
    * - phase noise at 1 MHz, tt
      - at most -115 dBc/Hz (stretch)
-     - -113.9 dBc/Hz, Q 6, missed
+     - -112.6 dBc/Hz, Q 6, missed
      - model, estimate
    * - frequency at 250 ns against 1 us after enable
      - at most 0.1%
-     - 0.030%, ff_hot, Q 6
+     - 0.021%, ss_cold, Q 6
      - extracted
    * - supply current with EN low, tt
      - at most 100 uA
-     - 88.9 uA
+     - 99.2 uA
      - extracted
+   * - varactor taps against their tt levels, every corner
+     - within 30 mV
+     - 7.4 mV (ff_hot); 25.0 mV at the crossings
+     - schematic
+   * - bias nodes 200 ns after a band switch (codes 7 to 8, 0 to 15 and back)
+     - within 5 mV
+     - 3.2 mV, ss_cold; 4.6 mV at the crossings
+     - extracted; schematic at the crossings
+   * - varactor terminal pairs, VCTRL 0 V and VDD, 0.96 V swing and 0.1 V common-mode step
+     - at most 1.95 V
+     - 1.880 V, ff_hot; 1.894 V at the crossings
+     - extracted; schematic at the crossings
+   * - tank buses' loop inductance
+     - at most 40 pH
+     - 35.9 pH
+     - model, from the drawn geometry
    * - band switch, code 8 to 7 through vco_ctrl, read 400 ns on
      - 0.5 to 2.5% rise
-     - 1.32 to 1.44%, codes 8 then 7 read at every corner
+     - 1.18 to 1.38%, codes 8 then 7 read at every corner
      - extracted
    * - vco_ctrl: routed violations, setup and hold slack with 5% derate
      - 0, at least 0, at least 0
@@ -208,33 +229,33 @@ branches in ``vco_alc``) into a string of like res_high_po, decoupled by
 MIM, so they follow neither the supply nor the temperature; each gate is
 fed from its tap through about 390 kOhm. The buses that join the bank to
 the tank ports run 62.4 um either way along a met5 pair; the model's
-closed-form estimate of their loop inductance, {{bus_ph}} pH, and of their
+closed-form estimate of their loop inductance, 35.9 pH, and of their
 d.c. resistance, 0.37 Ohm, sit in series with the tuning network in every
 whole-circuit run.
 
-At tt the tuning network presents {{cmin}} pF (code 0, 1.6 V) to
-{{cmax}} pF (code 15, 0.2 V) of differential capacitance, and the bank's
-step is {{lsb}} fF ({{tune_run}}). The carrier of 2.44 GHz falls on code 7
-at {{c7_q6}} V with the coil at Q 6 and {{c7_q8}} V at Q 8 (the model at
-tt; the ``push`` runs read {{push_f6}} and {{push_f8}} MHz there). The
-model's adjacent bands overlap by at least {{overlap}} of a code step
-({{overlap_where}}).
+At tt the tuning network presents 1.27 pF (code 0, 1.6 V) to
+2.28 pF (code 15, 0.2 V) of differential capacitance, and the bank's
+step is 52 fF (``tune`` bench, extracted; 45 fF at ff_hot and 61 fF at ss_cold). The carrier of 2.44 GHz falls on code 7
+at 0.99 V with the coil at Q 6 and 0.84 V at Q 8 (the model at
+tt; the ``push`` runs read 2439.8 at 1.2 V and 2441.4 at 1.07 V MHz there). The
+model's adjacent bands overlap by at least 238% of a code step
+(ss_cold, Q 6).
 
 .. image:: plots/tuning.png
 
 The plot shows the model's tuning curves at tt, Q 6, and the transistors'
 sweep from ``make sweep`` (``doc/sweep.rst``), each point a settled run of
-its own, both on the extracted core and tuning network. {{sweep_sentence}}
+its own, both on the extracted core and tuning network. The sweep reads each band's ends as ``freq`` does (0.000% apart at codes 0 and 15, both control ends, at every corner swept) and tunes monotonically at every code and corner swept, with a least rise of 2.47 MHz per 0.1 V step (code 15, ss_cold). The model sits about 0.8% above the transistors in frequency at tt and agrees with the sweep's range over the control to 0.1 MHz.
 
 K_VCO
 -----
 
 Over VCTRL 0.2 to 1.6 V at codes 0 and 15 the largest K_VCO is at most
-{{kvco_ratio}} times the least ({{kvco_where}}, the model's swing-averaged
+3.08 times the least (ff_hot, code 15; 2.16 at tt and 2.60 at ss_cold, the model's swing-averaged
 curves, at most 3 required by the project's row). At tt, Q 6, K_VCO runs
-from {{k0_min}} to {{k0_max}} MHz/V at code 0 and from {{k15_min}} to
-{{k15_max}} MHz/V at code 15; at the 2.44 GHz point it is
-{{k_carrier}} MHz/V.
+from 67 to 143 MHz/V at code 0 and from 36 to
+78 MHz/V at code 15; at the 2.44 GHz point it is
+87 (Q 6) MHz/V.
 
 .. image:: plots/kvco.png
 
@@ -242,8 +263,8 @@ Each group's gate is held by its feed, so above the feed's corner the gate
 no longer follows its tap and the group's coupling MIM shares the control's
 step with the varactor. The model's AC run of the tuning network through
 each group's gate feed gives K_VCO against the modulation frequency: flat
-below about 0.1 MHz, and {{kvco_mod}} of its static value at 100 MHz of
-modulation (tt, Q 6). A synthesiser loop whose bandwidth sits well below
+to within 3% below about 40 kHz, 0.9 of its static value near 0.1 MHz,
+and 0.78 (Q 6) and 0.84 (Q 8) of it above about 10 MHz, at tt. A synthesiser loop whose bandwidth sits well below
 the feeds' corner sees the static K_VCO; a two-point modulator feeding
 VCTRL above it sees the lower value.
 
@@ -257,8 +278,8 @@ near the swing's peaks, and the replica is the same pair with no swing.
 The set point is a V_BE plus delta-V_BE term built from like res_high_po
 resistors, so that its fall with temperature cancels the rise of the
 detector's rectification deficit. A five-transistor OTA drives VSTEER. The
-loop settles within 87.5 ns, ss_cold, Q 6 of enable at the slowest corner with an
-overshoot of at most 0.39%, ss_cold, Q 6.
+loop settles within 91.5 ns of enable at the slowest corner (ss_cold, Q 6) with an
+overshoot of at most 0.50% (ss_cold, Q 6).
 
 .. image:: plots/startup.png
 
@@ -270,11 +291,13 @@ its bias point at the same corner, over the tank's susceptance slope at the
 carrier: the coil's loss, the tuning network, the core with the loop and
 the buffer, and the tail's noise at twice the carrier commutated by the
 core. Two low-frequency sources are added as frequency noise through their
-sensitivities: the varactor bias resistors through K_VCO, and the tail's
-noise near the carrier (its flicker included) through the frequency's
-dependence on the tail current. The core's devices are counted as they
-are at the balanced bias point, where they are noisiest, so the estimate
-errs high. At tt, Q 6, the terms alone give:
+sensitivities: the varactor taps' and gate feeds' noise through each
+group's own K_VCO (the tap string from the loop block, each group's shared
+tap and its two feeds' own noise), and the tail's noise near the carrier
+(its flicker included) through the frequency's dependence on the tail
+current. The core's devices are counted as they are at the balanced bias
+point, where they are noisiest, so the estimate errs high. At tt, Q 6, at
+the 2.44 GHz point, the terms alone give (the ``model`` bench of this revision's ``make signoff``, schematic tap string and extracted tuning network):
 
 .. list-table::
    :header-rows: 1
@@ -284,42 +307,52 @@ errs high. At tt, Q 6, the terms alone give:
      - Alone at 1 MHz
    * - coil's loss
      - 8.8e-23 A^2/Hz
-     - -126.9 dBc/Hz
+     - -127.0 dBc/Hz
    * - tuning network
-     - 2.9e-24 A^2/Hz
-     - -141.7 dBc/Hz
+     - 3.5e-24 A^2/Hz
+     - -141.0 dBc/Hz
    * - core, loop and buffer at their bias
      - 3.0e-22 A^2/Hz
-     - -121.7 dBc/Hz
+     - -121.8 dBc/Hz
    * - tail at twice the carrier, commutated
      - 8.0e-23 A^2/Hz
-     - -127.3 dBc/Hz
-   * - varactor bias resistors through K_VCO (38 MHz/V)
-     - 0.14 Hz^2/Hz
-     - -131.4 dBc/Hz
-   * - tail near the carrier through 6.3 MHz/mA
-     - 5.9 Hz^2/Hz
-     - -115.3 dBc/Hz
+     - -127.4 dBc/Hz
+   * - varactor taps and feeds through each group's K_VCO (-15.8, -11.6
+       and -58.3 MHz/V per volt of tap)
+     - 3.0 Hz^2/Hz
+     - -118.2 dBc/Hz
+   * - tail near the carrier through -6.2 MHz/mA
+     - 5.8 Hz^2/Hz
+     - -115.4 dBc/Hz
    * - sum
      -
-     - -113.9 dBc/Hz
+     - -112.6 dBc/Hz
 
-The tail's flicker noise near the carrier dominates, through the core's
-capacitance changing with the tail current; at Q 8 the estimate is
--114.8 dBc/Hz.
+The tail's flicker noise near the carrier, through the core's capacitance
+changing with the tail current, and the top varactor group's tap, through
+its large K_VCO, dominate; at Q 8 the estimate is -113.9 dBc/Hz. The
+-108 dBc/Hz row is met with 4.6 dB to spare; the -115 dBc/Hz stretch
+target is missed.
 
 .. image:: plots/phase_noise.png
 
 Layout
 ------
 
-The core (58.56 by 53.23 um) and the tuning network (69.30 by 359.11 um)
+The core (58.56 by 53.23 um) and the tuning network (112.15 by 304.65 um)
 are drawn by ``layout/vco_core.py`` and ``layout/vco_tune.py``, pass Magic
 and KLayout DRC and netgen LVS, and are extracted with capacitance only.
 The core's pairs are interdigitated about the tank's axis with dummies, and
-TANKP and TANKN leave on met4 and met5 at one edge. Each bank unit is one
-cell placed 15 times in a column mirrored about the tank's axis, with the
-MSB units on every other slot.
+TANKP and TANKN leave on met4 and met5 at one edge. In the tuning network
+the bank is drawn about its ports: each unit is one cell, placed 15 times
+in a column on the tank's axis with half the bank either side of the
+ports, bit 0 at the centre and the MSB units on every other slot, so every
+bit's centroid is at the ports. The three varactor groups, their coupling
+MIMs and feeds sit either side of the column, each varactor device with
+its own well tap on VCTRL; the tap decoupling, the VCTRL decoupling, the
+bit drivers and the switch bias strings sit at the ends. The tank buses
+are a met5 pair, 7 um strips 1.6 um apart, 62.4 um from the ports to the
+farthest unit either way.
 
 .. image:: plots/vco_core_layout.png
 
@@ -333,19 +366,31 @@ Integration notes
   to the substrate (``spice/coil.spice``).
 - IREF must be a cascoded 20 uA sink; the tail and the loop scale with it.
 - EN may be driven at any time; the IP oscillates within 200 ns of its
-  rising edge. While EN is low the supply current is 88.9 uA at tt.
-- A band switch draws its units' charge from the varactor's bias string.
-  After the MSB transition (code 8 to 7) the bias returns to within 22 mV
-  in 500 ns and 9 mV in 1 us at ss_cold (schematic run of the tuning
-  network alone), so a band search should wait about 0.5 us per step.
+  rising edge. While EN is low the supply current is 99.2 uA at tt.
+- VCTRL: the synthesiser sees K_VCO of 26 to 144 MHz/V over every code and corner in the model, 67 to 143 MHz/V at code 0 and 36 to 78 MHz/V at code 15 at tt over 0.2 to 1.6 V (see
+  K_VCO). The varactor's gate levels do not follow the supply, so pushing
+  at 2.44 GHz is 1.2 (Q 6) and 0.24 (Q 8) MHz/V at tt. VCTRL may sit anywhere from 0 V
+  to VDD without overstressing the varactors.
+- Band search: after any band code change, including code 0 to 15 and back,
+  every bias node of the tuning network is within 5 mV of its settled
+  level 200 ns later (at most 3.2 mV on the extracted network at the locked corners and 4.6 mV on the schematic at the crossings, ``band_switch`` bench, the tuning
+  network alone with the loop block's taps), so a band search may count the
+  frequency from 200 ns after each step.
+- The tuning network's buses add about 36 pH and 0.37 Ohm in series with
+  its capacitance; every whole-circuit run carries them.
 - ``vco_ctrl`` times at a 20 ns clock with 13.3 ns of setup slack at
   ss, 1.60 V, -40 C, and 0.10 ns of hold slack at ff, 1.95 V, -40 C.
 
-What was not verified
----------------------
+What was not verified, and what is not met
+------------------------------------------
 
 - The core's start-up loop gain at the enable current is 1.0 to 1.5, short
   of the 2.5 the plan asked for; start-up is met everywhere, and wider
   cores were tried without reaching it (``signoff/pending``).
+- The K_VCO ratio reaches 3.08 at ff_hot in the model against the
+  project's 3:1 row, after three recorded tilings; the transistors' sweep
+  reads at most 3.02 (ss_cold, code 15).
+- The model's K_VCO departs from the transistors' sweep by up to 24.6% at
+  the control's upper end at tt, against the 20% its cross-check allows.
 - The tail, the loop and the buffer are not drawn.
 - The phase-noise stretch target of -115 dBc/Hz is missed by the estimate.

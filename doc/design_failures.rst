@@ -77,7 +77,7 @@ which places code 15 at 0.2 V near 2.22 GHz and code 8 at 0.9 V near
 2.42 GHz. Layout will take the extracted wiring out of this padding.
 
 The reference step reached the loop only through the tail filter
------------------------------------------------------------------
+----------------------------------------------------------------
 The first ``alc_step`` runs rang by 15.4% at ss_cold, Q 8, against a limit of
 15%. The bench steps IREF, but IBN, which feeds the set-point string, was
 mirrored from the filtered tail gate, so the step reached the set point
@@ -383,7 +383,7 @@ Design failures met in the model and the control logic
 ======================================================
 
 The model's core read by its small-signal capacitance
-------------------------------------------------------
+-----------------------------------------------------
 The first model took the fixed part of the tank (core, loop and buffer) from
 an AC run at the core's bias point with the tail at its operating current.
 Its frequency at codes 0 and 15 then differed from the extracted circuit's
@@ -452,7 +452,7 @@ resistors are now twice as long, so that every unit runs at 0.55 uA, and
 the worst tap error fell to 21.6 mV (ff_res_high_hot).
 
 The tap mirror's gates slowed the reference's start-up
------------------------------------------------------
+------------------------------------------------------
 With eight 16/16 tap mirror units on the reference's gate (about 17 pF of
 gate) beside its 1.6 pF MIM, and the reference's resistors twice as long,
 the ``reference_startup`` bench read 4.30 to 4.73 us at the locked corners
@@ -579,7 +579,7 @@ curves rose again at large offsets, which the circuit never sees. The
 sweeps now hold the control at 1.9 V, so that no tap falls below 0.2 V.
 
 The model's K_VCO sits about 0.05 V low against the transistors'
-------------------------------------------------------------------
+----------------------------------------------------------------
 The settled sweep at tt (``doc/sweep.rst``) and the model agree on each
 band's ends to 0.8% and on its range over the control to 0.1 MHz, but the
 model's K_VCO peaks and dips sit about 0.05 V lower in control than the

@@ -16,7 +16,6 @@ import matplotlib.pyplot as plt
 
 root = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root / "benches"))
-import sweep  # noqa: E402
 import sweep_record  # noqa: E402
 
 models = root / "build" / "signoff" / "vco" / "spec" / "model"
@@ -64,8 +63,10 @@ for code, points in tuning.items():
     controls, frequencies = zip(*points)
     axis.plot(controls, [f / 1e9 for f in frequencies], color="0.6" if code not in (0, 7, 15) else "tab:blue",
               linewidth=0.8)
-for path in sorted((root / "build" / "sweep" / "tt").glob("spec/sweep/*/sweep.txt")):
-    points = sweep.read_sweep(str(path))
+for code, points in sweep_record.collect(root / "build" / "sweep" / "tt", (0, 7, 15)).items():
+    if isinstance(points, str):
+        print(f"plot_model: the sweep at tt, code {code}, is left out: {points}")
+        continue
     controls, frequencies = zip(*points)
     axis.plot(controls, [f / 1e9 for f in frequencies], "o", color="tab:red", markersize=3)
 axis.axhspan(2.35, 2.55, color="0.93", zorder=0)
