@@ -245,7 +245,7 @@ model's adjacent bands overlap by at least 238% of a code step
 
 The plot shows the model's tuning curves at tt, Q 6, and the transistors'
 sweep from ``make sweep`` (``doc/sweep.rst``), each point a settled run of
-its own, both on the extracted core and tuning network. The sweep reads each band's ends as ``freq`` does (0.000% apart at codes 0 and 15, both control ends, at every corner swept) and tunes monotonically at every code and corner swept, with a least rise of 2.47 MHz per 0.1 V step (code 15, ss_cold). The model sits about 0.8% above the transistors in frequency at tt and agrees with the sweep's range over the control to 0.1 MHz.
+its own, both on the extracted core and tuning network. The sweep reads each band's ends as ``freq`` does (0.000% apart at codes 0 and 15, both control ends, at every corner swept) and tunes monotonically at every code and corner swept, with a least rise of 2.47 MHz per 0.1 V step (code 15, ss_cold). The model sits about 0.8% above the transistors in frequency at tt and agrees with the sweep's range over the control to 0.1 MHz. The sweep ran before the tap mirror's units went from 16/16 to 12/12 and VMID's load from 150 to 120 um, which change neither the taps' current nor the bank's capacitance, and was not rerun after them.
 
 K_VCO
 -----
