@@ -7,15 +7,16 @@ CONFIG = signoff/vco.toml
 # whole circuit at the typical corner, printing its figures
 all: top
 
-# every bench simulates the extracted core and tuning network, so their layouts come first; top also
-# loads a code through the control logic's synthesised cells
+# every bench simulates the extracted core and tuning network with their fingers merged, so their layouts
+# and merged netlists come first; top also loads a code through the control logic's synthesised cells
 LAYOUT_GDS = build/gds/vco_core.gds build/gds/vco_tune.gds
+MERGED = build/merged/vco_core.spice build/merged/vco_tune.spice
 CTRL_NETLIST = build/ctrl/vco_ctrl.spice
 
-top: $(LAYOUT_GDS) $(CTRL_NETLIST)
+top: $(MERGED) $(CTRL_NETLIST)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-startup freq power push alc_step bias detector tune tune_swing band_switch standby coil model: $(LAYOUT_GDS)
+startup freq power push alc_step bias detector tune tune_swing band_switch standby coil model: $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
 coil-netlist:
@@ -33,33 +34,47 @@ $(CTRL_NETLIST): rtl/vco_ctrl.sv flow/config.mk flow/ctrl_spice.py flow/Makefile
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off of each configuration, with its wall time, its cpu time (every ngspice and
-# checker process it waited for) and its longest single run in the log; a run's time is from its
-# command file being written to its log's last write
+# the whole sign-off of each configuration, the four side by side so that the short ones fill the cores
+# the whole circuit's last long runs leave idle; each configuration's output is printed once all have
+# ended, with its wall time, its cpu time (every ngspice and checker process it waited for) and its longest
+# single run, a run's time being from its command file being written to its log's last write. A sampler
+# reads every process under build/signoff from /proc and prints cpu time by configuration and bench.
 CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml
+CPU_SAMPLES = build/cpu_samples.txt
 
-signoff: layout $(CTRL_NETLIST)
-	@mkdir -p build; status=0; wall=0; cpu=0; TIMEFORMAT='%R %U %S'; \
+signoff: $(MERGED) $(CTRL_NETLIST)
+	@mkdir -p build/signoff; rm -f $(CPU_SAMPLES) build/status_*.txt; \
+	$(PYTHON) benches/cpu_time.py watch --root build/signoff --out $(CPU_SAMPLES) & sampler=$$!; \
+	start=$$(date +%s); runs=""; TIMEFORMAT='%R %U %S'; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		{ time { $(SIGNOFF) run $$config 2>&3 || status=1; }; } 3>&2 2> build/time_$$name.txt; \
+		{ time { $(SIGNOFF) run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/status_$$name.txt; }; } \
+			2> build/time_$$name.txt & runs="$$runs $$!"; \
+	done; \
+	wait $$runs; wall=$$(( $$(date +%s) - start )); status=0; cpu=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff_$$name.log; \
+		[ "$$(cat build/status_$$name.txt 2>/dev/null)" = 0 ] || status=1; \
 		read -r real user system < build/time_$$name.txt; \
-		used=$$(awk -v u=$$user -v s=$$system 'BEGIN { printf "%.0f", u + s }'); \
-		wall=$$(awk -v a=$$wall -v b=$$real 'BEGIN { printf "%.0f", a + b }'); cpu=$$((cpu + used)); \
+		used=$$(awk -v u=$$user -v s=$$system 'BEGIN { printf "%.0f", u + s }'); cpu=$$((cpu + used)); \
 		echo "timing: signoff run of $$name took $${real%.*} s of wall time and $$used s of cpu time"; \
 		longest=$$(find build/signoff/$$name -name run.log.cmd | while read -r cmd; do \
 			dir=$$(dirname "$$cmd"); [ -f "$$dir/run.log" ] || continue; \
 			echo "$$(( $$(stat -c %Y "$$dir/run.log") - $$(stat -c %Y "$$cmd") )) $$dir"; done | sort -n | tail -n 1); \
-		if [ -z "$$longest" ]; then echo "timing: no run log found under build/signoff/$$name" >&2; exit 1; fi; \
+		if [ -z "$$longest" ]; then echo "timing: no run log found under build/signoff/$$name" >&2; status=1; continue; fi; \
 		echo "timing: longest single run of $$name $${longest%% *} s, $${longest#* }"; \
 	done; \
-	echo "timing: all sign-off runs took $$wall s of wall time and $$cpu s ($$((cpu / 60)) min) of cpu time"; \
+	kill -TERM $$sampler; wait $$sampler || status=1; \
+	echo "timing: cpu time by configuration and bench, sampled from /proc every 0.2 s"; \
+	$(PYTHON) benches/cpu_time.py report $(CPU_SAMPLES) || status=1; \
+	echo "timing: the sign-off runs, side by side, took $$wall s of wall time and $$cpu s ($$((cpu / 60)) min) of cpu time"; \
 	exit $$status
 
 # mismatch: 100 detector samples at each locked corner and 20 start-ups at tt, Q 6, recorded in doc/
 MONTECARLO = build/montecarlo
 
-montecarlo: layout
+montecarlo: $(MERGED)
 	mkdir -p $(MONTECARLO)
 	for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim $(CONFIG) detector --corner $$corner --samples 100 --out $(MONTECARLO)/detector_$$corner; done
@@ -79,6 +94,14 @@ $(LAYOUT_GDS) &: layout/vco_core.py layout/vco_core_devices.tcl layout/vco_tune.
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
 	$(PYTHON) layout/vco_tune.py build/gds/vco_tune.gds
 
+# magic's netlist of each drawn block, from the block's own configuration, with its parallel fingers merged
+# for the whole circuit's benches
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 test: unit signoff
 
 # tuning over VCTRL in 0.1 V steps on the extracted core and tuning network, each point a settled run of
@@ -90,7 +113,7 @@ SWEEP_CONTROLS = 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6
 # the sweep's points run one corner at a time, each on as many workers as signoff sim starts; then freq's
 # three corners and the model run side by side, four runs on the machine. Started all at once they left
 # freq and the model short of their 30 minute time-outs on 8 cores. A failed run is recorded, not fatal.
-sweep: $(LAYOUT_GDS) $(CTRL_NETLIST)
+sweep: $(MERGED) $(CTRL_NETLIST)
 	rm -rf $(SWEEP)
 	mkdir -p $(SWEEP)
 	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --at code=0,7,15 --at control=$(SWEEP_CONTROLS) --out $(SWEEP)/tt \
@@ -109,4 +132,4 @@ sweep: $(LAYOUT_GDS) $(CTRL_NETLIST)
 		--freq "tt" ../$(SWEEP)/freq_tt --freq "ss_cold" ../$(SWEEP)/freq_ss_cold --freq "ff_hot" ../$(SWEEP)/freq_ff_hot \
 		--model "tt" "$$(ls ../$(SWEEP)/model_tt/spec/model/*/model_curves.txt 2>/dev/null | head -n 1)"
 
-.PHONY: all top startup freq power push alc_step bias detector tune tune_swing band_switch standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout montecarlo sweep test
+.PHONY: all top startup freq power push alc_step bias detector tune tune_swing band_switch standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout merged montecarlo sweep test

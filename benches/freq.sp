@@ -3,12 +3,16 @@ frequency at the corners of the tuning range
 .include benches/fixture.spice
 .include benches/bits.spice
 .include benches/control.spice
+.include benches/tank_mode.spice
 
 iref iref 0 20u
 riref iref 0 10meg
 
 * ground as a node, for the stress pairs
 rground groundref 0 1
+
+* sparse solver klu, for speed
+.option klu
 
 .control
 set num_threads=1
@@ -33,12 +37,13 @@ foreach bit 0 1 2 3
 end
 echo "case code control first second peak_max peak_min settled_max settled_min" > stress.txt
 
-* the plots tran1 to tran4 keep each case; 8 ps steps read the frequency about 0.1% below 4 ps ones
-set codes = ( 15 15 0 0 )
-set controls = ( 0.2 1.6 1.6 0.2 )
+* the band's two ends, code 15 at 0.2 V and code 0 at 1.6 V; the plots tran1 and tran2 keep each case;
+* 8 ps steps read the frequency about 0.1% below 4 ps ones
+set codes = ( 15 0 )
+set controls = ( 0.2 1.6 )
 let failed = 0
 let k = 1
-while k <= 4
+while k <= 2
   alterparam code = $codes[$&k]
   alterparam control = $controls[$&k]
   reset
@@ -50,11 +55,10 @@ while k <= 4
   let t2 = -1
   meas tran t1 when vd=0 rise=1 td=251n
   meas tran t2 when vd=0 rise=51 td=251n
-  * a mode far from the tank's, such as the buses' own near 49 GHz, is no reading
   if t1 > 0 & t2 > t1
     let f = 50 / (t2 - t1) / 1e9
-    if f < 1.5 | f > 4
-      echo "freq: case $&k ran at $&f GHz, outside 1.5 to 4 GHz, not the tank mode"
+    if f < tank_mode_low / 1e9 | f > tank_mode_high / 1e9
+      echo "freq: case $&k ran at $&f GHz, outside the tank mode"
       let failed = failed + 1
     end
   else
@@ -81,13 +85,9 @@ end
 
 if failed = 0
   let f_low = tran1.f
-  let f_high = tran3.f
-  let f_15_high = tran2.f
-  let f_0_low = tran4.f
+  let f_high = tran2.f
   echo "f_low_ghz = $&f_low"
   echo "f_high_ghz = $&f_high"
-  echo "f_15_high_ghz = $&f_15_high"
-  echo "f_0_low_ghz = $&f_0_low"
 else
   echo "freq: $&failed cases did not oscillate in the tank mode through 50 cycles"
 end

@@ -7,10 +7,14 @@ supply power at steady state
 iref iref 0 20u
 riref iref 0 10meg
 
+* sparse solver klu, for speed
+.option klu
+
 .control
 set num_threads=1
 save vsupply#branch tankp tankn
-tran 4p 200n 0 8p
+* no frequency is read, so 12 ps steps serve
+tran 4p 200n 0 12p
 
 * mean over 40 ns once the amplitude loop has settled; the reference sink is counted
 let current = -1

@@ -8,6 +8,9 @@ startup from enable at the two ends of the tuning range
 iref iref 0 20u
 riref iref 0 10meg
 
+* sparse solver klu, for speed
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,9 +4,13 @@ tuning at one code and control, whole circuit from enable, read as the freq benc
 .include benches/fixture.spice
 .include benches/bits.spice
 .include benches/control.spice
+.include benches/tank_mode.spice
 
 iref iref 0 20u
 riref iref 0 10meg
+
+* the freq bench's solver, since the sweep is held against it
+.option klu
 
 .control
 set num_threads=1
@@ -19,18 +23,17 @@ let t1 = -1
 let t2 = -1
 meas tran t1 when vd=0 rise=1 td=251n
 meas tran t2 when vd=0 rise=51 td=251n
-* a mode far from the tank's, such as the buses' own near 49 GHz, is no reading
-let f_ghz = 0
+let f = 0
 if t1 > 0 & t2 > t1
   let f = 50 / (t2 - t1)
-  let f_ghz = f / 1e9
 end
-if f_ghz > 1.5 & f_ghz < 4
+let f_ghz = f / 1e9
+if f > tank_mode_low & f < tank_mode_high
   echo "control f_hz" > sweep.txt
   echo "$&setting $&f" >> sweep.txt
   echo "f_ghz = $&f_ghz"
 else
-  echo "sweep: no steady oscillation in the tank mode, 1.5 to 4 GHz, through 50 cycles"
+  echo "sweep: no steady oscillation in the tank mode through 50 cycles"
 end
 .endc
 .end

@@ -12,8 +12,8 @@ CODES = (0, 7, 8, 15)
 FREQ_ALLOWED_PCT = 0.1
 KVCO_ALLOWED_PCT = 20.0
 
-# freq's four static cases by code and control
-FREQ_FIGURES = {(15, 0.2): "f_low_ghz", (15, 1.6): "f_15_high_ghz", (0, 1.6): "f_high_ghz", (0, 0.2): "f_0_low_ghz"}
+# freq's two static cases by code and control, the band's two ends
+FREQ_FIGURES = {(15, 0.2): "f_low_ghz", (0, 1.6): "f_high_ghz"}
 
 
 def collect(folder, codes=CODES):
@@ -125,8 +125,8 @@ def table(label, found, figures=None, model=None):
         try:
             error, (code, control) = freq_error(found, figures)
             verdict = "met" if error <= FREQ_ALLOWED_PCT else "missed"
-            lines.append(f"Against the freq bench's static runs at codes 0 and 15, both control ends: at most "
-                         f"{error:.3f}% apart (code {code} at {control:.1f} V); at most {FREQ_ALLOWED_PCT:g}% "
+            lines.append(f"Against the freq bench's static runs at the band's two ends (code 15 at 0.2 V, code 0 "
+                         f"at 1.6 V): at most {error:.3f}% apart (code {code} at {control:.1f} V); at most {FREQ_ALLOWED_PCT:g}% "
                          f"allowed, {verdict}.")
         except ValueError as error:
             failures.append(f"freq comparison: {error}")

@@ -32,6 +32,9 @@ vlogic logicsrc 0 {supply}
 rlogic logicsrc vlogic 0.2
 xctrl clk reset_n load b_in0 b_in1 b_in2 b_in3 b0 b1 b2 b3 vlogic 0 vco_ctrl
 
+* sparse solver klu, for speed
+.option klu
+
 .control
 set num_threads=1
 save tankp tankn outp outn b0 b1 b2 b3

@@ -63,13 +63,17 @@ xrail3 tprail3 tnrail3 vdd b0 b1 b2 b3 vtap0 vtap1 vtap2 swing_point control={su
 * ground as a node, for the stress pairs
 rground groundref 0 1
 
+* sparse solver klu, for speed
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 15 cycles, of which the last 12 are kept
-tran 4p 6.2n 1.3n 4p
+* 15 cycles, of which the last 12 are kept; no frequency is read, and the fundamental over whole cycles
+* at 8 ps steps is within 0.1% of 4 ps ones
+tran 4p 6.2n 1.3n 8p
 let k = 0
 set names = ( )
 while k <= 14

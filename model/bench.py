@@ -167,7 +167,6 @@ class Tuning:
             points.sort()
             if len(points) != GRID_POINTS:
                 raise BenchError(f"code {code} has {len(points)} points, not {GRID_POINTS}")
-        self.taps = records["taps"][0]
         self.controls = self.column(0, 0)
         local = {}
         for group, control, delta, capacitance in records["group"]:
@@ -236,17 +235,22 @@ def modulation_response(slopes, gates):
     return abs(sum(slope * (1 - gate) for slope, gate in zip(slopes, gates))) / abs(total)
 
 
-def bus_estimate():
-    """Series loop inductance of the tuning network's tank buses, from the ports to the farthest unit, from
-    the drawn geometry. Each branch off the trunk carries two units' current alone, at most 0.3 pF behind
-    some 20 pH, a change of about 1e-3 in their capacitance, so the branches are left out."""
+def bus_geometry():
+    """The tuning network's tank buses as drawn, from the layout script's constants."""
     sys.path.insert(0, str(ROOT / "layout"))
     try:
         import tune_buses
     except ImportError as error:
         raise BenchError(f"no bus geometry: {error}") from None
-    return tank.bus_inductance(tune_buses.TRUNK * 1e-6, tune_buses.WIDTH * 1e-6, tune_buses.THICKNESS * 1e-6,
-                               tune_buses.SPACING * 1e-6)
+    return tune_buses
+
+
+def bus_estimate():
+    """Series loop inductance of the tuning network's tank buses, from the ports to the farthest unit, from
+    the drawn geometry. Each branch off the trunk carries two units' current alone, at most 0.3 pF behind
+    some 20 pH, a change of about 1e-3 in their capacitance, so the branches are left out."""
+    buses = bus_geometry()
+    return tank.bus_inductance(buses.TRUNK * 1e-6, buses.WIDTH * 1e-6, buses.THICKNESS * 1e-6, buses.SPACING * 1e-6)
 
 
 # met5's least sheet resistance among the kit's extraction styles (Magic technology file, extract section:
@@ -256,140 +260,168 @@ MET5_SHEET_LOW = 0.021
 
 def bus_resistance_estimate():
     """Series loop resistance of the same trunk as bus_estimate, at d.c. and met5's least sheet resistance."""
-    sys.path.insert(0, str(ROOT / "layout"))
-    try:
-        import tune_buses
-    except ImportError as error:
-        raise BenchError(f"no bus geometry: {error}") from None
-    return tank.bus_resistance(tune_buses.TRUNK * 1e-6, tune_buses.WIDTH * 1e-6, MET5_SHEET_LOW)
+    buses = bus_geometry()
+    return tank.bus_resistance(buses.TRUNK * 1e-6, buses.WIDTH * 1e-6, MET5_SHEET_LOW)
 
 
-def main(arguments):
-    bands_only = "--bands" in arguments
-    unknown = [argument for argument in arguments if argument != "--bands"]
-    if unknown:
-        raise BenchError(f"unknown arguments {' '.join(unknown)}; only --bands, the overlap without noise or transients")
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    supply = float(environment("SIGNOFF_VDD"))
-    temperature = float(environment("SIGNOFF_TEMP"))
-    qcoil = float(environment("SIGNOFF_QCOIL"))
-
-    # tuning network over code and control
-    body = (DECKS / "tune.sp").read_text()
-    for key, value in (("@POINTS@", GRID_POINTS), ("@START@", GRID_START), ("@STEP@", GRID_STEP), ("@FREQUENCY@", CARRIER),
-                       ("@LOCAL_POINTS@", LOCAL_POINTS), ("@LOCAL_SPAN@", LOCAL_SPAN), ("@LOCAL_STEP@", LOCAL_STEP)):
+def fill(body, values):
+    for key, value in values.items():
         body = body.replace(key, str(value))
-    run_deck(folder, "tune", body, extra=TAPS)
-    tuning = Tuning(read_records(folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 4}))
+    return body
+
+
+class Corner:
+    """The corner the model runs at, and the folder its decks run in."""
+
+    def __init__(self):
+        self.folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.supply = float(environment("SIGNOFF_VDD"))
+        self.temperature = float(environment("SIGNOFF_TEMP"))
+        self.qcoil = float(environment("SIGNOFF_QCOIL"))
+
+
+def tuning_network(corner):
+    """The tuning network's capacitance and loss over code and control, and the buses in series with it."""
+    body = fill((DECKS / "tune.sp").read_text(), {
+        "@POINTS@": GRID_POINTS, "@START@": GRID_START, "@STEP@": GRID_STEP, "@FREQUENCY@": CARRIER,
+        "@LOCAL_POINTS@": LOCAL_POINTS, "@LOCAL_SPAN@": LOCAL_SPAN, "@LOCAL_STEP@": LOCAL_STEP})
+    run_deck(corner.folder, "tune", body, extra=TAPS)
+    tuning = Tuning(read_records(corner.folder / "tune.txt", {"taps": GROUPS, "tune": 4 + GROUPS, "group": 4}))
     bus = bus_estimate()
     print(f"model: tank buses of the tuning network, {bus * 1e12:.1f} pH and {bus_resistance_estimate() * 1e3:.0f} mOhm "
           "in series with it; the resistance adds under 1% to the tank's loss and the model leaves it out")
+    return tuning, bus
 
-    # the loop's set point, from the detector's own known-answer deck
+
+def loop_set_point(corner):
+    """The amplitude loop's set point, from the detector's own known-answer deck."""
     body = "\n".join(line for line in (ROOT / "benches" / "detector.sp").read_text().splitlines()
                      if not re.match(r"\.include\s+spice/", line, re.IGNORECASE))
-    run_deck(folder, "detector", body)
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "detector.py"), "detector.txt", "--temp", str(temperature)],
-                          cwd=folder, capture_output=True, text=True)
+    run_deck(corner.folder, "detector", body)
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "detector.py"), "detector.txt",
+                           "--temp", str(corner.temperature)], cwd=corner.folder, capture_output=True, text=True)
     if post.returncode != 0:
         raise BenchError(f"detector: {post.stderr.strip()}")
-    set_point = figure(post.stdout, "balance_amplitude_v")
+    return figure(post.stdout, "balance_amplitude_v")
 
-    # operating point near the carrier, first with the fixed part left out
-    coil_loss = tank.coil_admittance(CARRIER, qcoil).real
-    code = min(range(16), key=lambda c: abs(tank.oscillation_frequency(0.0, qcoil, tuning=tuning.capacitance(c, MID_CONTROL, set_point),
-                                                                      bus=bus) - CARRIER))
-    resistance = 1 / (coil_loss + tuning.conductance(code, MID_CONTROL))
 
-    # tail: the largest current it gives, and its noise at the current the set point needs
-    body = (DECKS / "tail_noise.sp").read_text()
-    for key, value in (("@SUPPLY@", supply), ("@CURRENT@", tank.tail_current(set_point, resistance)),
-                       ("@DOUBLE@", 2 * CARRIER)):
-        body = body.replace(key, str(value))
-    run_deck(folder, "tail_noise", body)
-    records = read_records(folder / "tail_noise.txt",
-                           {"tail_largest": 1, "tail_current": 1, "tail_noise_offset": 2, "tail_noise_double": 1})
-    largest = records["tail_largest"][0][0]
-    peak = tank.amplitude(set_point, largest, resistance)
-    current = records["tail_current"][0][0]
-    tail_offsets = by_offset(records["tail_noise_offset"], "the tail's noise")
-    tail_double = records["tail_noise_double"][0][0]
+class FixedPart:
+    """The tail's largest current and noise, and the core, loop and buffer's capacitance in oscillation, at the
+    current that holds the set point across the tank's loss near the carrier."""
 
-    # fixed part: core, loop and buffer at that current and 10% either side, driven by the swing, so
-    # that the core's devices count as they conduct over the cycle
-    currents = [current * scale for scale in (0.9, 1.0, 1.1)]
-    body = (DECKS / "fixed_swing.sp").read_text()
-    for key, value in (("@CURRENTS@", " ".join(f"{value:.6g}" for value in currents)), ("@FREQUENCY@", CARRIER),
-                       ("@SETTLE_END@", f"{SETTLE + SWING_CYCLES / CARRIER:.6g}"), ("@SETTLE@", SETTLE)):
-        body = body.replace(key, str(value))
-    body = body.replace("@PEAK@", f"{peak:.6g}")
-    run_deck(folder, "fixed_swing", body, extra=FIXED_BLOCK)
-    fixed = [(value, swing_capacitance(folder / f"swing_{value:.6g}.txt", CARRIER)) for value in currents]
-    fixed_capacitance = fixed[1][1]
-    capacitance_per_amp = (fixed[2][1] - fixed[0][1]) / (fixed[2][0] - fixed[0][0])
+    def __init__(self, corner, tuning, bus, set_point):
+        # operating point near the carrier, first with the fixed part left out
+        coil_loss = tank.coil_admittance(CARRIER, corner.qcoil).real
+        code = min(range(16), key=lambda c: abs(tank.oscillation_frequency(
+            0.0, corner.qcoil, tuning=tuning.capacitance(c, MID_CONTROL, set_point), bus=bus) - CARRIER))
+        resistance = 1 / (coil_loss + tuning.conductance(code, MID_CONTROL))
 
-    def frequency(code, control, extra=0.0, shifts=(0.0,) * GROUPS):
-        return tank.oscillation_frequency(fixed_capacitance + extra, qcoil, bus=bus,
-                                          tuning=tuning.capacitance(code, control, peak, shifts))
+        # tail: the largest current it gives, and its noise at the current the set point needs
+        body = fill((DECKS / "tail_noise.sp").read_text(), {
+            "@SUPPLY@": corner.supply, "@CURRENT@": tank.tail_current(set_point, resistance), "@DOUBLE@": 2 * CARRIER})
+        run_deck(corner.folder, "tail_noise", body)
+        records = read_records(corner.folder / "tail_noise.txt",
+                               {"tail_largest": 1, "tail_current": 1, "tail_noise_offset": 2, "tail_noise_double": 1})
+        self.peak = tank.amplitude(set_point, records["tail_largest"][0][0], resistance)
+        self.current = records["tail_current"][0][0]
+        self.tail_offsets = by_offset(records["tail_noise_offset"], "the tail's noise")
+        self.tail_double = records["tail_noise_double"][0][0]
 
-    bands = {c: (lambda control, c=c: frequency(c, control)) for c in range(16)}
-    for code, control in ((15, 0.2), (15, 1.6), (0, 1.6), (0, 0.2)):
-        print(f"model: code {code} at {control:g} V: {frequency(code, control) / 1e9:.4f} GHz")
-    overlap = tank.overlap_percent(bands, *CONTROL_RANGE, MID_CONTROL)
-    print(f"model: least overlap over codes 0 to 15, peak {peak:.3f} V, fixed part {fixed_capacitance * 1e15:.1f} fF")
+        # core, loop and buffer at that current and 10% either side, driven by the swing, so that the
+        # core's devices count as they conduct over the cycle
+        currents = [self.current * scale for scale in (0.9, 1.0, 1.1)]
+        body = fill((DECKS / "fixed_swing.sp").read_text(), {
+            "@CURRENTS@": " ".join(f"{value:.6g}" for value in currents), "@FREQUENCY@": CARRIER,
+            "@SETTLE_END@": f"{SETTLE + SWING_CYCLES / CARRIER:.6g}", "@SETTLE@": SETTLE, "@PEAK@": f"{self.peak:.6g}"})
+        run_deck(corner.folder, "fixed_swing", body, extra=FIXED_BLOCK)
+        fixed = [(value, swing_capacitance(corner.folder / f"swing_{value:.6g}.txt", CARRIER)) for value in currents]
+        self.capacitance = fixed[1][1]
+        self.capacitance_per_amp = (fixed[2][1] - fixed[0][1]) / (fixed[2][0] - fixed[0][0])
 
-    # kvco over the control's range at the band's ends, on the swing-averaged curves
-    controls = [CONTROL_RANGE[0] + GRID_STEP * index for index in range(GRID_POINTS)]
-    ratios = []
-    for c in KVCO_CODES:
-        curve = [frequency(c, control) for control in controls]
-        slopes = tank.np.diff(curve) / GRID_STEP
-        ratios.append(tank.kvco_ratio(controls, curve))
-        print(f"model: code {c} kvco from {slopes.min() / 1e6:.1f} to {slopes.max() / 1e6:.1f} MHz/V, ratio {ratios[-1]:.3f}")
-    if bands_only:
-        print(f"overlap_pct = {overlap:.6g}")
-        print(f"amplitude_v = {peak:.6g}")
-        print(f"kvco_ratio = {max(ratios):.6g}")
-        print(f"bus_inductance_ph = {bus * 1e12:.6g}")
-        return
 
-    # operating point at the carrier
-    code = min(range(16), key=lambda c: abs(frequency(c, MID_CONTROL) - CARRIER))
-    low, high = (frequency(code, control) - CARRIER for control in CONTROL_RANGE)
-    control = brentq(lambda v: frequency(code, v) - CARRIER, *CONTROL_RANGE) if low < 0 < high else MID_CONTROL
-    carrier = frequency(code, control)
-    tuning_capacitance = tuning.capacitance(code, control, peak)
+class Oscillator:
+    """Frequency of the tank at a code and control: the coil against the fixed part and the tuning
+    network behind its buses, each varactor group averaged over its own gate swing."""
+
+    def __init__(self, corner, tuning, bus, fixed):
+        self.qcoil = corner.qcoil
+        self.tuning = tuning
+        self.bus = bus
+        self.fixed = fixed
+
+    def frequency(self, code, control, extra=0.0, shifts=(0.0,) * GROUPS):
+        return tank.oscillation_frequency(self.fixed.capacitance + extra, self.qcoil, bus=self.bus,
+                                          tuning=self.tuning.capacitance(code, control, self.fixed.peak, shifts))
+
+    def bands(self):
+        """The least overlap of adjacent codes and the kvco ratio at the band's two ends."""
+        bands = {c: (lambda control, c=c: self.frequency(c, control)) for c in range(16)}
+        for code, control in ((15, 0.2), (15, 1.6), (0, 1.6), (0, 0.2)):
+            print(f"model: code {code} at {control:g} V: {self.frequency(code, control) / 1e9:.4f} GHz")
+        overlap = tank.overlap_percent(bands, *CONTROL_RANGE, MID_CONTROL)
+        print(f"model: least overlap over codes 0 to 15, peak {self.fixed.peak:.3f} V, "
+              f"fixed part {self.fixed.capacitance * 1e15:.1f} fF")
+
+        # kvco over the control's range at the band's ends, on the swing-averaged curves
+        controls = [CONTROL_RANGE[0] + GRID_STEP * index for index in range(GRID_POINTS)]
+        ratios = []
+        for c in KVCO_CODES:
+            curve = [self.frequency(c, control) for control in controls]
+            slopes = tank.np.diff(curve) / GRID_STEP
+            ratios.append(tank.kvco_ratio(controls, curve))
+            print(f"model: code {c} kvco from {slopes.min() / 1e6:.1f} to {slopes.max() / 1e6:.1f} MHz/V, "
+                  f"ratio {ratios[-1]:.3f}")
+        return overlap, max(ratios)
+
+    def carrier_point(self):
+        """The code nearest the carrier at mid control, and the control that puts it there."""
+        code = min(range(16), key=lambda c: abs(self.frequency(c, MID_CONTROL) - CARRIER))
+        low, high = (self.frequency(code, control) - CARRIER for control in CONTROL_RANGE)
+        control = brentq(lambda v: self.frequency(code, v) - CARRIER, *CONTROL_RANGE) if low < 0 < high else MID_CONTROL
+        return code, control
+
+
+def modulation(corner, oscillator, code, control):
+    """kvco against modulation frequency at the operating point, through each group's gate feed."""
+    body = (DECKS / "tune_modulation.sp").read_text()
+    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
+    run_deck(corner.folder, "tune_modulation", body, extra=BIAS)
+    rows = read_records(corner.folder / "tune_modulation.txt", {"modulation": 7})["modulation"]
+    group_slopes = oscillator.tuning.group_slopes(code, control, oscillator.fixed.peak)
+    response = [(row[0], modulation_response(group_slopes, [complex(row[1 + 2 * g], row[2 + 2 * g]) for g in range(GROUPS)]))
+                for row in rows]
+    if response[0][1] < 0.99:
+        raise BenchError(f"the gates follow the control at {response[0][0]:.3g} Hz, where the feeds should hold them")
+    print(f"model: kvco at {response[-1][0] / 1e6:.0f} MHz of modulation is {response[-1][1]:.3f} of its static value")
+    return response
+
+
+def phase_noise(corner, oscillator, code, control):
+    """Phase noise at each offset: white current noise across the tank, and the frequency noise of the
+    varactor taps and the tail through their kvco."""
+    fixed = oscillator.fixed
+    carrier = oscillator.frequency(code, control)
+    tuning_capacitance = oscillator.tuning.capacitance(code, control, fixed.peak)
     step = 0.02
-    kvco = (frequency(code, min(control + step, CONTROL_RANGE[1])) - frequency(code, max(control - step, CONTROL_RANGE[0]))) \
+    kvco = (oscillator.frequency(code, min(control + step, CONTROL_RANGE[1]))
+            - oscillator.frequency(code, max(control - step, CONTROL_RANGE[0]))) \
         / (min(control + step, CONTROL_RANGE[1]) - max(control - step, CONTROL_RANGE[0]))
-    kcurrent = (frequency(code, control, extra=capacitance_per_amp * current * 0.01) - carrier) / (current * 0.01)
+    kcurrent = (oscillator.frequency(code, control, extra=fixed.capacitance_per_amp * fixed.current * 0.01) - carrier) \
+        / (fixed.current * 0.01)
 
     # core, loop and buffer's noise at the operating current, small signal at their bias
     body = (DECKS / "fixed.sp").read_text()
-    body = body.replace("@CURRENT@", f"{current:.6g}").replace("@FREQUENCY@", str(CARRIER))
-    run_deck(folder, "fixed", body, extra=FIXED_BLOCK)
-    records = read_records(folder / "fixed.txt", {"fixed_y": 1, "fixed_noise": 1})
+    body = body.replace("@CURRENT@", f"{fixed.current:.6g}").replace("@FREQUENCY@", str(CARRIER))
+    run_deck(corner.folder, "fixed", body, extra=FIXED_BLOCK)
+    records = read_records(corner.folder / "fixed.txt", {"fixed_y": 1, "fixed_noise": 1})
     fixed_noise = records["fixed_noise"][0][0] * records["fixed_y"][0][0] ** 2
-
-    # kvco against modulation frequency at that point, through each group's gate feed
-    body = (DECKS / "tune_modulation.sp").read_text()
-    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
-    run_deck(folder, "tune_modulation", body, extra=BIAS)
-    rows = read_records(folder / "tune_modulation.txt", {"modulation": 7})["modulation"]
-    group_slopes = tuning.group_slopes(code, control, peak)
-    modulation = [(row[0], modulation_response(group_slopes, [complex(row[1 + 2 * g], row[2 + 2 * g]) for g in range(GROUPS)]))
-                  for row in rows]
-    if modulation[0][1] < 0.99:
-        raise BenchError(f"the gates follow the control at {modulation[0][0]:.3g} Hz, where the feeds should hold them")
-    high = modulation[-1]
-    print(f"model: kvco at {high[0] / 1e6:.0f} MHz of modulation is {high[1]:.3f} of its static value")
 
     # tuning network's noise at that point
     body = (DECKS / "tune_noise.sp").read_text()
     body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
     body = body.replace("@FREQUENCY@", str(CARRIER))
-    run_deck(folder, "tune_noise", body, extra=BIAS)
-    records = read_records(folder / "tune_noise.txt",
+    run_deck(corner.folder, "tune_noise", body, extra=BIAS)
+    records = read_records(corner.folder / "tune_noise.txt",
                            {"tune_tank_y": 1, "tune_tank_noise": 1, "gate_noise_single": 3, "gate_noise_pair": 3})
     tune_noise = records["tune_tank_noise"][0][0] * records["tune_tank_y"][0][0] ** 2
 
@@ -406,72 +438,106 @@ def main(arguments):
     group_kvco = []
     for group in range(GROUPS):
         shifts = [step if index == group else 0.0 for index in range(GROUPS)]
-        group_kvco.append((frequency(code, control, shifts=shifts) - frequency(code, control, shifts=[-x for x in shifts]))
-                          / (2 * step))
+        group_kvco.append((oscillator.frequency(code, control, shifts=shifts)
+                           - oscillator.frequency(code, control, shifts=[-x for x in shifts])) / (2 * step))
 
     # white noise across the tank, the tail's noise at twice the carrier commutated by the core
     terms = {
-        "coil": tank.thermal_current(tank.coil_admittance(carrier, qcoil).real, temperature),
+        "coil": tank.thermal_current(tank.coil_admittance(carrier, corner.qcoil).real, corner.temperature),
         "tuning network": tune_noise,
         "core, loop and buffer": fixed_noise,
-        "tail at twice the carrier": (2 / math.pi) ** 2 * tail_double,
+        "tail at twice the carrier": (2 / math.pi) ** 2 * fixed.tail_double,
     }
 
     def frequency_terms(offset):
         return {
             "varactor taps and feeds through each group's kvco": sum(k ** 2 * noises[offset] for k, noises in zip(group_kvco, gate_noises)),
-            "tail near the carrier through its frequency sensitivity": kcurrent ** 2 * tail_offsets[offset],
+            "tail near the carrier through its frequency sensitivity": kcurrent ** 2 * fixed.tail_offsets[offset],
         }
 
-    slope = tank.susceptance_slope(carrier, fixed_capacitance, qcoil, tuning=tuning_capacitance, bus=bus)
-    spectrum = {offset: tank.phase_noise(offset, peak, slope, sum(terms.values()), frequency_terms(offset).values())
+    slope = tank.susceptance_slope(carrier, fixed.capacitance, corner.qcoil, tuning=tuning_capacitance, bus=oscillator.bus)
+    spectrum = {offset: tank.phase_noise(offset, fixed.peak, slope, sum(terms.values()), frequency_terms(offset).values())
                 for offset in OFFSETS}
-    noise = spectrum[OFFSET]
     for name, value in terms.items():
-        print(f"model: {name}: {value:.3g} A^2/Hz, alone {tank.phase_noise(OFFSET, peak, slope, value, []):.1f} dBc/Hz")
+        print(f"model: {name}: {value:.3g} A^2/Hz, alone {tank.phase_noise(OFFSET, fixed.peak, slope, value, []):.1f} dBc/Hz")
     for name, value in frequency_terms(OFFSET).items():
         print(f"model: {name}: {value:.3g} Hz^2/Hz, alone {10 * math.log10(value / (2 * OFFSET ** 2)):.1f} dBc/Hz")
     print(f"model: group kvco " + ", ".join(f"{k / 1e6:.1f}" for k in group_kvco) + " MHz/V")
     print(f"model: code {code} at {control:.3f} V, {carrier / 1e9:.4f} GHz, kvco {kvco / 1e6:.1f} MHz/V, "
           f"{kcurrent * 1e-3 / 1e6:.3f} MHz/mA of tail")
+    return spectrum
 
-    # curves for the datasheet's plots
+
+def write_curves(folder, oscillator, response, spectrum):
+    """Curves for the datasheet's plots."""
     with open(folder / "model_curves.txt", "w") as curves:
         curves.write("code control f_hz\n")
         for c in range(16):
             for step_index in range(15):
                 v = round(CONTROL_RANGE[0] + 0.1 * step_index, 1)
-                curves.write(f"{c} {v:.1f} {frequency(c, v):.6e}\n")
+                curves.write(f"{c} {v:.1f} {oscillator.frequency(c, v):.6e}\n")
         curves.write("modulation_hz kvco_share\n")
-        for frequency_hz, share in modulation:
+        for frequency_hz, share in response:
             curves.write(f"{frequency_hz:.4e} {share:.5f}\n")
         curves.write("offset_hz pn_dbc\n")
         for offset, value in spectrum.items():
             curves.write(f"{offset:.0e} {value:.2f}\n")
 
-    # against the whole circuit's transients at the same corner and q, at the band's two ends: code 15 at
-    # 0.2 V and code 0 at 1.6 V; the other two corners of the plan were dropped to keep CI near 30 minutes
+
+def transient_error(corner, oscillator):
+    """The model's largest error against the whole circuit's transients at the same corner and q, at the band's
+    two ends: code 15 at 0.2 V and code 0 at 1.6 V; the other two corners of the plan were dropped to save CI
+    time."""
     body = (DECKS / "transient.sp").read_text()
-    body = body.replace("@QCOIL@", f"{qcoil:g}").replace("@FIXTURE@", inline_includes(ROOT / "benches" / "fixture.spice"))
+    body = body.replace("@QCOIL@", f"{corner.qcoil:g}").replace("@FIXTURE@", inline_includes(ROOT / "benches" / "fixture.spice"))
     body = body.replace("@BITS@", (ROOT / "benches" / "bits.spice").read_text())
     body = body.replace("@CONTROL@", (ROOT / "benches" / "control.spice").read_text())
-    run_deck(folder, "transient", body)
-    rows = read_records(folder / "transient.txt", {"transient": 3})["transient"]
+    body = body.replace("@TANK_MODE@", (ROOT / "benches" / "tank_mode.spice").read_text())
+    run_deck(corner.folder, "transient", body)
+    rows = read_records(corner.folder / "transient.txt", {"transient": 3})["transient"]
     if len(rows) != TRANSIENT_CASES:
-        raise BenchError(f"{TRANSIENT_CASES - len(rows)} transient cases did not oscillate through 20 cycles")
+        raise BenchError(f"{TRANSIENT_CASES - len(rows)} transient cases did not oscillate in the tank mode through "
+                         "20 cycles")
     errors = []
     for code, control, measured in rows:
-        modelled = frequency(int(round(code)), control)
+        modelled = oscillator.frequency(int(round(code)), control)
         errors.append(100 * abs(modelled / measured - 1))
         print(f"model: code {int(round(code))} at {control:g} V: {modelled / 1e9:.4f} GHz against {measured / 1e9:.4f} GHz")
+    return max(errors)
+
+
+def main(arguments):
+    bands_only = "--bands" in arguments
+    unknown = [argument for argument in arguments if argument != "--bands"]
+    if unknown:
+        raise BenchError(f"unknown arguments {' '.join(unknown)}; only --bands, the overlap without noise or transients")
+    corner = Corner()
+
+    tuning, bus = tuning_network(corner)
+    set_point = loop_set_point(corner)
+    fixed = FixedPart(corner, tuning, bus, set_point)
+    oscillator = Oscillator(corner, tuning, bus, fixed)
+    overlap, kvco_ratio = oscillator.bands()
+    if bands_only:
+        print(f"overlap_pct = {overlap:.6g}")
+        print(f"amplitude_v = {fixed.peak:.6g}")
+        print(f"kvco_ratio = {kvco_ratio:.6g}")
+        print(f"bus_inductance_ph = {bus * 1e12:.6g}")
+        return
+
+    code, control = oscillator.carrier_point()
+    response = modulation(corner, oscillator, code, control)
+    spectrum = phase_noise(corner, oscillator, code, control)
+    write_curves(corner.folder, oscillator, response, spectrum)
+    f_err = transient_error(corner, oscillator)
 
     print(f"overlap_pct = {overlap:.6g}")
-    print(f"kvco_ratio = {max(ratios):.6g}")
+    print(f"kvco_ratio = {kvco_ratio:.6g}")
     print(f"bus_inductance_ph = {bus * 1e12:.6g}")
-    print(f"kvco_modulation_ratio = {high[1]:.6g}")
-    print(f"pn_dbc = {noise:.6g}")
-    print(f"f_err_pct = {max(errors):.6g}")
-    print(f"amplitude_v = {peak:.6g}")
+    print(f"kvco_modulation_ratio = {response[-1][1]:.6g}")
+    print(f"pn_dbc = {spectrum[OFFSET]:.6g}")
+    print(f"f_err_pct = {f_err:.6g}")
+    print(f"amplitude_v = {fixed.peak:.6g}")
 
 
 if __name__ == "__main__":

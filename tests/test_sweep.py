@@ -125,10 +125,11 @@ def test_model_curves_are_read_and_a_garbled_file_refused(tmp_path):
 def test_freq_figures_are_read_and_a_missing_one_refused(tmp_path):
     run = tmp_path / "spec" / "freq" / "tt_qcoil_6.0"
     run.mkdir(parents=True)
-    names = ["f_low_ghz = 2.2", "f_15_high_ghz = 2.27", "f_high_ghz = 2.77", "f_0_low_ghz = 2.70"]
+    names = ["f_low_ghz = 2.2", "f_high_ghz = 2.77"]
     (run / "run.log").write_text("\n".join(names) + "\n")
     assert sweep_record.read_freq(tmp_path)[(0, 1.6)] == pytest.approx(2.77e9)
-    (run / "run.log").write_text("\n".join(names[:3]) + "\n")
+    assert sweep_record.read_freq(tmp_path)[(15, 0.2)] == pytest.approx(2.2e9)
+    (run / "run.log").write_text("\n".join(names[:1]) + "\n")
     with pytest.raises(ValueError):
         sweep_record.read_freq(tmp_path)
 

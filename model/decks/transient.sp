@@ -1,10 +1,14 @@
-* whole circuit from enable at codes 0 and 15 and both ends of the control, frequency read 250 ns on
+* whole circuit from enable at the band's two ends, frequency read 250 ns on
 .param supply={vdd} qcoil=@QCOIL@ code=15 control=0.2 t_enable=1n
 @FIXTURE@
 @BITS@
 @CONTROL@
+@TANK_MODE@
 iref iref 0 20u
 riref iref 0 10meg
+
+* the sparse solver that the freq bench uses for the same two cases
+.option klu
 
 .control
 set num_threads=1
@@ -24,7 +28,11 @@ while k <= 2
   meas tran t2 when vd=0 rise=21 td=251n
   if t1 > 0 & t2 > t1
     let f = 20 / (t2 - t1)
-    echo "transient $codes[$&k] $controls[$&k] $&f" >> transient.txt
+    if f > tank_mode_low & f < tank_mode_high
+      echo "transient $codes[$&k] $controls[$&k] $&f" >> transient.txt
+    else
+      echo "transient: code $codes[$&k] at $controls[$&k] V ran at $&f Hz, outside the tank mode"
+    end
   end
   destroy all
   let k = k + 1

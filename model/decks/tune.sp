@@ -15,6 +15,10 @@ vcm cm 0 0.5
 vdrivep tankp cm dc 0 ac 0.5
 vdriven cm tankn dc 0 ac 0.5
 
+* every operating point of this deck falls back to gmin stepping, so the direct iteration is skipped;
+* the figures are the same
+.option noopiter
+
 .control
 set num_threads=1
 op
