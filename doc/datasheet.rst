@@ -101,9 +101,9 @@ reset_n rises.
 Electrical characteristics
 --------------------------
 
-Figures from the ``make signoff`` of this revision, run by ``.ci/run`` on a
-clean clone (extracted core and tuning network), unless the source says
-otherwise.
+Figures from the ``make signoff`` of this revision (d6318db), run by
+``.ci/run`` on a clean clone (extracted core and tuning network, their
+parallel fingers merged), unless the source says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ otherwise.
      - extracted
    * - highest frequency
      - at least 2.55 GHz
-     - 2.678 GHz, ss_cold, Q 6
+     - 2.677 GHz, ss_cold, Q 6
      - extracted
    * - code 8 at VCTRL 0.9 V, tt (``top``)
      - 2.35 to 2.55 GHz
@@ -126,7 +126,7 @@ otherwise.
      - extracted
    * - overlap of adjacent codes over VCTRL, share of the code step
      - at least 20%
-     - 238%, ss_cold, Q 6
+     - 237%, ss_cold, Q 8
      - model
    * - K_VCO, largest over least over VCTRL 0.2 to 1.6 V, codes 0 and 15
      - at most 3 (project's row)
@@ -138,15 +138,15 @@ otherwise.
      - extracted
    * - the same over 6 mismatch samples at tt
      - 0.64 to 0.96 V
-     - 0.771 to 0.790 V
+     - 0.758 to 0.789 V
      - extracted
    * - start-up to 90% of the swing, from enable
      - at most 200 ns
-     - 91.5 ns, ss_cold, Q 6
+     - 91.8 ns, ss_cold, Q 6
      - extracted
    * - overshoot of the start-up envelope
      - at most 15%
-     - 0.50%, ss_cold, Q 6
+     - 0.48%, ss_cold, Q 6
      - extracted
    * - loop's ring after a step of the tank's loss
      - at most 15%
@@ -158,7 +158,7 @@ otherwise.
      - model, estimate
    * - power at tt, 1.8 V, 27 C
      - at most 20 mW
-     - 9.31 mW, Q 6
+     - 9.32 mW, Q 6
      - extracted
    * - swing at the divider's input, peak differential
      - at least 0.3 V
@@ -202,7 +202,7 @@ otherwise.
      - model, from the drawn geometry
    * - band switch, code 8 to 7 through vco_ctrl, read 400 ns on
      - 0.5 to 2.5% rise
-     - 1.18 to 1.38%, codes 8 then 7 read at every corner
+     - 1.19 to 1.39%, codes 8 then 7 read at every corner
      - extracted
    * - vco_ctrl: routed violations, setup and hold slack with 5% derate
      - 0, at least 0, at least 0
@@ -238,8 +238,8 @@ At tt the tuning network presents 1.27 pF (code 0, 1.6 V) to
 step is 52 fF (``tune`` bench, extracted; 45 fF at ff_hot and 61 fF at ss_cold). The carrier of 2.44 GHz falls on code 7
 at 0.99 V with the coil at Q 6 and 0.84 V at Q 8 (the model at
 tt; the ``push`` runs read 2439.8 at 1.2 V and 2441.4 at 1.07 V MHz there). The
-model's adjacent bands overlap by at least 238% of a code step
-(ss_cold, Q 6).
+model's adjacent bands overlap by at least 237% of a code step
+(ss_cold, Q 8).
 
 .. image:: plots/tuning.png
 
@@ -278,8 +278,8 @@ near the swing's peaks, and the replica is the same pair with no swing.
 The set point is a V_BE plus delta-V_BE term built from like res_high_po
 resistors, so that its fall with temperature cancels the rise of the
 detector's rectification deficit. A five-transistor OTA drives VSTEER. The
-loop settles within 91.5 ns of enable at the slowest corner (ss_cold, Q 6) with an
-overshoot of at most 0.50% (ss_cold, Q 6).
+loop settles within 91.8 ns of enable at the slowest corner (ss_cold, Q 6) with an
+overshoot of at most 0.48% (ss_cold, Q 6).
 
 .. image:: plots/startup.png
 

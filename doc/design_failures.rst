@@ -615,3 +615,35 @@ was 2.9 fF off, because ``pytest.approx`` adds an absolute tolerance of
 capacitance or an inductance in the tests now sets ``abs=0``, two older
 ones included, and the group test was rewritten against the swing average
 on the same grid.
+
+Merged varactors lost their Q
+-----------------------------
+A first merge of the extracted netlists joined every set of parallel
+fingers, the varactors' included. ``freq`` at tt, Q 6 agreed with Magic's
+netlist within 0.035%, but the start-up at code 15 and 0.2 V was slower
+(t90 1.9% later, amplitude 0.27% lower) and the ``tune`` bench's least Q
+fell from 85.0 to 40.5. Each kit transistor carries a fixed 50 Ohm body
+network, and a MOS capacitor passes its whole signal through it, so one
+device of 16 fingers had 16 times the loss of 16 devices. The merge now
+keeps every device with drain and source on one net as drawn, and the
+tuning network's least Q is 85.0 on both netlists.
+
+KLU gave nothing on AC and on push
+----------------------------------
+The sparse solver saved 9 to 34% on the whole circuit's transients and on
+``tune_swing``, but the model's tuning grid, about 2,100 operating points
+each followed by one AC point, ran 166 s with the default solver and 173 s
+with KLU, and ``push`` ran 120 s and 123 s. Neither uses it. The grid's time
+was in its operating points, each of which fell back to gmin stepping after
+a failed direct iteration; skipping the direct iteration
+(``.option noopiter``) took it to 102 s with the same output.
+
+The planted layout fault broke the merge
+----------------------------------------
+``signoff extract`` refuses a layout that no longer matches its schematic,
+and so does an ``extracted`` netlist, so the planted fault that leaves a
+varactor row out of the tuning network could not be merged, and its model
+run had no netlist. The configuration now names the merged netlists through
+two ``[vars]`` entries, and the fault's command empties ``tune_netlist`` so
+that its run takes Magic's own extraction of the faulty layout, as before.
+It reads a K_VCO ratio of 3.029 against 3 and is caught.

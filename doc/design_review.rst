@@ -543,3 +543,37 @@ decks of single devices, and reported the following. No limit was eased.
      - minor
      - Two 30 um MIMs from VCTRL to VSS in the tuning network.
      - every whole-circuit run, with VCTRL fed through 1 kOhm.
+
+CI's budget (U4)
+----------------
+
+A review of the plan for the second release found that CI, repaired only
+to 150 CPU-minutes, would leave no room for the drawn tail, loop and
+buffer, whose mirrors of up to 100 fingers Magic extracts finger by finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U4
+     - With CI at 150 CPU-minutes, the three drawn blocks (about 400 more
+       devices) take it to about 245, past 120 minutes on 2 cores.
+     - serious
+     - CI is held to 120 CPU-minutes and 20 minutes on 8 cores, counting
+       the unit tests, layouts and netlists. Whole-circuit benches simulate
+       the extracted netlists with parallel fingers merged
+       (``layout/merge_fingers.py``, never ``m=``, every parasitic
+       capacitor kept, MOS capacitors as drawn), given by the ``extracted``
+       key; ``freq`` runs only the band's two ends; KLU and longer steps
+       where no frequency is read (``doc/ci_budget.rst``).
+     - CI's log: ``make test``'s wall and cpu time, each configuration's
+       wall and cpu time and longest run, and the table of cpu time by
+       configuration and bench. The ``.ci/run`` of d6318db took 129
+       CPU-minutes and 21.6 minutes on 8 cores, half of the 264 before and
+       still over the 120 and 20 aimed at; the miss is listed in
+       ``signoff/pending`` (ci_time).

@@ -36,28 +36,36 @@ tuning network are drawn and extracted.
 
 The sign-off runs on the extracted core and tuning network: `signoff/vco.toml`
 lists both with their layouts, and every whole-circuit bench simulates the
-netlists that Magic extracts from them (capacitance only), with the tail,
-loop and buffer as schematics and the tuning network's tank buses as the
-model's series estimate in `vco_top`. Every figure below is from one whole
-`make signoff` of this revision, run by `.ci/run` on a clean clone on 8
-cores; the schematic runs of the first release's table were not redone for
-this one. The worst case is over tt, ss_cold (ss, 1.62 V, -40 C, passives
+netlists that Magic extracts from them (capacitance only) with their
+parallel fingers merged by `layout/merge_fingers.py`, with the tail, loop and
+buffer as schematics and the tuning network's tank buses as the model's
+series estimate in `vco_top`. The merge takes the core's 68 transistors to 6
+and the tuning network's 254 to 136, never with `m=` and with every
+parasitic capacitor kept. The 96 varactor fingers stay as drawn, because
+each kit transistor carries a fixed body network that a merged MOS capacitor
+would not share among its fingers. At tt, Q 6 the merged netlist reads
+`freq` within 0.006% and the start-up amplitude within 0.01% of Magic's
+netlist, in about half the time (`doc/ci_budget.rst`). The core's and the
+tuning network's own configurations keep Magic's netlist. Every figure below is from one whole
+`make signoff` of this revision (d6318db), run by `.ci/run` on a clean
+clone on 8 cores; the schematic runs of the first release's table were not
+redone for this one. The worst case is over tt, ss_cold (ss, 1.62 V, -40 C, passives
 high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
 
 | Row | Limit | Worst | Source | Status |
 |---|---|---|---|---|
 | f_low | at most 2.35 GHz | 2.260 GHz, ff_hot, Q 8 | extracted | met |
-| f_high | at least 2.55 GHz | 2.678 GHz, ss_cold, Q 6 | extracted | met |
+| f_high | at least 2.55 GHz | 2.677 GHz, ss_cold, Q 6 | extracted | met |
 | amplitude | 0.64 to 0.96 V | 0.747 to 0.814 V | extracted | met |
-| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | 0.771 to 0.790 V | extracted | met |
-| startup_time | at most 200 ns | 91.5 ns, ss_cold, Q 6 | extracted | met |
-| startup_overshoot | at most 15% | 0.50%, ss_cold, Q 6 | extracted | met |
-| power | at most 20 mW | 9.31 mW, tt, Q 6 | extracted | met |
+| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | 0.758 to 0.789 V | extracted | met |
+| startup_time | at most 200 ns | 91.8 ns, ss_cold, Q 6 | extracted | met |
+| startup_overshoot | at most 15% | 0.48%, ss_cold, Q 6 | extracted | met |
+| power | at most 20 mW | 9.32 mW, tt, Q 6 | extracted | met |
 | function_typical | 2.35 to 2.55 GHz | 2.376 to 2.389 GHz | extracted | met |
 | function | at least 0.3 V | 0.497 V, ss_cold, Q 8 | extracted | met |
 | alc_stability | at most 15% | 0% | extracted | met |
 | pushing (stretch, at 2.44 GHz) | at most 40 MHz/V | 1.19 MHz/V, Q 6 (2439.8 MHz; 0.24 MHz/V at Q 8, 2441.4 MHz) | extracted | met |
-| code_overlap | at least 20% | 238%, ss_cold, Q 6 | model | met |
+| code_overlap | at least 20% | 237%, ss_cold, Q 8 | model | met |
 | phase_noise (tt) | at most -108 dBc/Hz | -112.6 dBc/Hz, Q 6 | model, estimate | met |
 | phase_noise_stretch (tt) | at most -115 dBc/Hz | -112.6 dBc/Hz, Q 6 | model, estimate | missed, stretch |
 | model_agreement | at most 1% | 0.74%, tt, Q 6 | model against extracted | met |
@@ -66,9 +74,9 @@ high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
 | flow_setup, flow_hold | at least 0 ns | 13.34 ns (ss, 1.60 V, -40 C), 0.104 ns (ff, 1.95 V, -40 C) | OpenSTA | met |
 
 The project's own rows, from the same runs. Rows whose benches hold no
-drawn block (detector, reference, bias) are schematic; the tuning
-network's benches (tune, tune_swing, band_switch) run its extracted
-netlist.
+drawn block (detector, reference) are schematic; the bias bench loads the
+tail with the extracted core, and the tuning network's benches (tune,
+tune_swing, band_switch) run its extracted netlist, each merged.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -76,18 +84,18 @@ netlist.
 | bus_inductance (model, from the drawn geometry) | at most 40 pH | 35.9 pH | met |
 | tap_error (schematic) | within 30 mV of tt | 7.4 mV, ff_hot | met |
 | tap_mirror_vds (schematic) | at least 0.2 V | 0.226 V, ss_cold | met |
-| band_switch_recovery (200 ns after codes 7 to 8, 0 to 15 and back) | at most 5 mV | 3.18 mV, ss_cold | met |
+| band_switch_recovery (200 ns after codes 7 to 8, 0 to 15 and back) | at most 5 mV | 3.23 mV, ss_cold | met |
 | rail_stress (tune_swing, VCTRL 0 V and VDD) | at most 1.95 V | 1.880 V, ff_hot | met |
 | tuning_monotonic | at least 0 fF | 5.21 fF, ff_hot | met |
 | tuning_range_low, tuning_range_high | at least 1.2 code steps | 3.49 and 3.48, ss_cold | met |
 | varactor_range | at least 1.6 LSB | 3.65 LSB, ss_cold | met |
-| tune_q | at least 30 | 70.6, ss_cold | met |
+| tune_q | at least 30 | 70.8, ss_cold | met |
 | frequency_settling (250 ns against 1 us) | at most 0.1% | 0.021%, ss_cold, Q 6 | met |
-| stress_swing | at most 1.95 V | 1.797 V, ff_hot, Q 6 | met |
-| stress_static | at most 1.0 of the supply | 0.970, tt, Q 6 | met |
+| stress_swing (freq's two cases) | at most 1.95 V | 1.791 V, ff_hot, Q 6 | met |
+| stress_static | at most 1.0 of the supply | 0.966, ff_hot, Q 6 | met |
 | standby_current (tt) | at most 100 uA | 99.2 uA | met |
 | logic_reset_code, logic_load_code (top) | 8, then 7 | 8, then 7 at every corner | met |
-| logic_load_step (top, read 400 ns after the load) | 0.5 to 2.5% | 1.18 to 1.38% | met |
+| logic_load_step (top, read 400 ns after the load) | 0.5 to 2.5% | 1.19 to 1.39% | met |
 | detector_balance (schematic) | 0.72 to 0.88 V | 0.784 to 0.841 V | met |
 | detector_balance_mismatch (20 samples a corner) | mean +/- 3 sigma in 0.68 to 0.92 V | 0.742 to 0.866 V | met |
 | detector_deficit | within 30 mV | -28.2 mV, ss_cold | met |
@@ -96,7 +104,7 @@ netlist.
 | reference_settling (1 us supply ramp) | at most 4 us | 3.52 us, ff_hot | met |
 | reference_set_point | 0.25 to 0.35 V | 0.286 to 0.288 V | met |
 | alc_standby_current | at most 40 uA | 27.8 uA, ff_hot | met |
-| tail_headroom | at least 0.05 V | 0.177 V, ss_cold | met |
+| tail_headroom (with the extracted core) | at least 0.05 V | 0.180 V, ss_cold | met |
 | enable_current | 1.5 to 3.5 mA | 1.64 to 1.95 mA | met |
 | ibn_spread, tail_spread (1.62 to 1.98 V) | at most 3% | 0.97% and 1.47%, ss_cold | met |
 | coil_q | within 2% of qcoil | 0.00003% | met, coil model |
@@ -219,10 +227,11 @@ cross-check allows (listed in `signoff/pending`).
 | Command | What it does |
 |---|---|
 | `make` | the whole circuit (`top` bench) at tt, Q 6 and 8, printing frequency and divider swing; it builds the layouts and the control logic's netlist first |
-| `make test` | the unit tests of the measurements, then the whole `signoff run` of each configuration with its timing |
+| `make test` | the unit tests of the measurements, then the whole `signoff run` of each configuration, side by side, with their timing and a table of cpu time by bench |
 | `make BENCH` | one bench at tt, for example `make startup` or `make band_switch`, after building what it needs |
 | `make coil-netlist` | types `spice/coil.spice` out from `model/coil_netlist.py` |
 | `make layout` | draws the core and the tuning network into `build/gds/` |
+| `make merged` | extracts them through their own configurations and merges their parallel fingers into `build/merged/`, the netlists that the whole circuit's benches simulate |
 | `make ctrl-netlist` | synthesises `vco_ctrl` with the stock flow and writes its cells as a transistor netlist, `build/ctrl/vco_ctrl.spice` |
 | `make rtl`, `make flow`, `make model` | the logic's Icarus benches, its routed block, and the model, each at tt |
 | `make sweep` | VCTRL in 0.1 V steps, each a settled run of its own, at codes 0, 7 and 15 at tt and codes 0 and 15 at ss_cold and ff_hot on the extracted transistors, held against `freq` and the model and written to `doc/sweep.rst` (about 50 minutes on 8 cores) |
@@ -265,15 +274,20 @@ substrate branches are not scaled.
 
 ## Run lengths
 
-The oscillation period is about 0.41 ns. Whole-circuit transients use a
-largest step of 8 ps, about 50 points a cycle; against 4 ps this reads the
-frequency about 0.1% low (one run of `freq`'s code 0 case at tt, extracted),
-the same for every case, which the frequency rows' margins take. To keep CI
-near its CPU budget, `startup` uses 12 ps, which samples each cycle's peak
-within 0.4%, and `top` uses 16 ps, which reads its frequency at tt, Q 6
-0.36% below an 8 ps run of the same bench outside CI (2.387 against
-2.396 GHz), with the settling and the code step nearly unchanged, since every
-reading of a run shares the offset.
+The oscillation period is about 0.41 ns. Whole-circuit transients that read
+a frequency use a largest step of 8 ps, about 50 points a cycle; in the
+first release, one run of `freq`'s code 0 case at tt read the frequency
+about 0.1% lower at 8 ps than at 4 ps, the same for every case, which the
+frequency rows' margins take. `top` uses 16 ps; in the first release this
+read its frequency at tt, Q 6 0.36% below an 8 ps run of the same bench
+(2.387 against 2.396 GHz), with the settling and the code step nearly
+unchanged, since every reading of a run shares the offset. `startup`,
+`alc_step` and `power` read no frequency and use 12 ps, which samples each
+cycle's peak within 0.4%, and `tune_swing` uses 8 ps, whose fundamental over
+whole cycles is within 0.1% of a 4 ps run's. The whole-circuit transients
+and `tune_swing` use the sparse solver KLU; no `.noise` or AC deck does.
+Each saving was measured on one bench at tt and is recorded in
+`doc/ci_budget.rst`.
 
 | Bench | Length |
 |---|---|
@@ -281,15 +295,23 @@ reading of a run shares the offset.
 | top | 1.425 us from enable; 50 cycles read from 251 ns and from 975 ns, code 7 loaded at 1 us and 40 cycles read from 1.4 us |
 | model | the tuning network's AC over 16 codes and 29 controls, each varactor group's tap swept over 19 levels at each of those controls, the fixed part driven for 64 ns at three currents, then code 15 at 0.2 V and code 0 at 1.6 V from enable for 262 ns, 20 cycles read from 251 ns |
 | power | 200 ns |
-| freq | 282 ns a case, 50 cycles read from 251 ns, four cases (codes 15 and 0, both control ends) |
+| freq | 282 ns a case, 50 cycles read from 251 ns, two cases (code 15 at 0.2 V, code 0 at 1.6 V) |
 | alc_step | 650 ns, the loss switched in at 250 ns and out at 450 ns |
-| tune_swing | 15 cycles of a 0.96 V sine on 19 copies of the tuning network, the last 12 read |
+| tune_swing | 15 cycles of a 0.96 V sine on 23 copies of the tuning network, the last 12 read |
 | band_switch | the tuning network alone with the loop block's taps, 5.3 us: codes 7, 8, 7, 0, 15 and 0, 1 us each, read 200 ns and 995 ns after each switch |
-| push | 156 ns a case, 50 cycles after 130 ns, at 1.75 and 1.85 V, at the code and control that put tt at 2.44 GHz (code 7, 1.2 V at Q 6 and 1.07 V at Q 8) |
+| push | 282 ns a case, 50 cycles read from 251 ns, at 1.75 and 1.85 V, at the code and control that put tt at 2.44 GHz (code 7, 1.2 V at Q 6 and 1.07 V at Q 8) |
 | detector | an operating point and two driven swings of 210 cycles |
 
-In the `make signoff` of this revision, run by `.ci/run` on a clean clone on
-8 cores, the four configurations took 2558 s of wall time and 264 CPU-minutes in all: `signoff/vco.toml` took 2345 s and 241 CPU-minutes, with its longest single run 549 s (`top`, ss_cold, Q 6), `signoff/crossings.toml` took 191 s, and the core's and the tuning network's own configurations took 8 and 10 s; the whole `.ci/run` took 43 minutes. That is over the 30 minutes CI aims at: the redrawn tuning network holds twice the varactor devices and every whole-circuit transient is slower, and the new rows added the `band_switch`, `bias`, `tune_swing` and model runs (listed in `signoff/pending`). `make test` prints these figures for each
+The `make test` of this revision, run by `.ci/run` on a clean clone on 8
+cores, took 21.6 minutes and 129 CPU-minutes. The four configurations ran
+side by side in 1263 s: `signoff/vco.toml` took 6479 s of cpu time, with its
+longest single run 283 s (`top`, tt, Q 6), `signoff/crossings.toml` 1064 s,
+and the core's and the tuning network's own configurations 12 and 37 s. The
+table of cpu time by bench in the same log puts `top` (1578 s), the model
+(1413 s) and `startup` (1193 s, with 612 s more at the crossings) first. This
+is half of the previous revision's 264 CPU-minutes and 43 minutes, but over
+the 120 CPU-minutes and 20 minutes CI aims at, which is listed in
+`signoff/pending`. `make test` prints these figures for each
 configuration. `signoff/blocks.toml` holds the undrawn blocks and the
 benches that the whole circuit and the crossings share.
 
@@ -298,6 +320,7 @@ benches that the whole circuit and the crossings share.
 - `doc/datasheet.rst`: the IP as its integrator sees it, with the figures of the last `make signoff`.
 - `doc/design_review.rst`: the design review's findings and the run that covers each.
 - `doc/design_failures.rst`: each design failure met so far, with its cause and fix.
+- `doc/ci_budget.rst`: the sign-off's cpu time, each saving measured, and every row's worst figure before and after it.
 - `doc/montecarlo.rst`: the figures of the last `make montecarlo`.
 - `doc/sweep.rst`: the transistors' tuning sweep of the last `make sweep`.
 - `signoff/pending`: every row, cell and fault not met or not built yet.
