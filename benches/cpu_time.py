@@ -6,6 +6,8 @@ import signal
 import sys
 import time
 
+from records import read_lines
+
 # a process's cpu time is read from /proc while it runs, and the last reading before it ends is kept. A
 # process is put to the run folder it works in: its SIGNOFF_DIR, else its working directory, else the folder
 # of the log its output goes to, else its nearest parent's folder (a fault's build and command run in a copy
@@ -88,11 +90,11 @@ def watch(root, out, period, proc="/proc"):
 
 
 def read_samples(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise CpuError(f"{path} was not written")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != COLUMNS:
+    try:
+        path, lines = read_lines(str(path))
+    except ValueError as error:
+        raise CpuError(str(error)) from None
+    if lines[0].split() != COLUMNS:
         raise CpuError(f"{path}: the header must be '{' '.join(COLUMNS)}'")
     samples = []
     for number, line in enumerate(lines[1:], start=2):

@@ -383,8 +383,7 @@ class Oscillator:
 
 def modulation(corner, oscillator, code, control):
     """kvco against modulation frequency at the operating point, through each group's gate feed."""
-    body = (DECKS / "tune_modulation.sp").read_text()
-    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
+    body = fill((DECKS / "tune_modulation.sp").read_text(), {"@CODE@": code, "@OPERATING_CONTROL@": f"{control:.4f}"})
     run_deck(corner.folder, "tune_modulation", body, extra=BIAS)
     rows = read_records(corner.folder / "tune_modulation.txt", {"modulation": 7})["modulation"]
     group_slopes = oscillator.tuning.group_slopes(code, control, oscillator.fixed.peak)
@@ -410,16 +409,14 @@ def phase_noise(corner, oscillator, code, control):
         / (fixed.current * 0.01)
 
     # core, loop and buffer's noise at the operating current, small signal at their bias
-    body = (DECKS / "fixed.sp").read_text()
-    body = body.replace("@CURRENT@", f"{fixed.current:.6g}").replace("@FREQUENCY@", str(CARRIER))
+    body = fill((DECKS / "fixed.sp").read_text(), {"@CURRENT@": f"{fixed.current:.6g}", "@FREQUENCY@": CARRIER})
     run_deck(corner.folder, "fixed", body, extra=FIXED_BLOCK)
     records = read_records(corner.folder / "fixed.txt", {"fixed_y": 1, "fixed_noise": 1})
     fixed_noise = records["fixed_noise"][0][0] * records["fixed_y"][0][0] ** 2
 
     # tuning network's noise at that point
-    body = (DECKS / "tune_noise.sp").read_text()
-    body = body.replace("@CODE@", str(code)).replace("@OPERATING_CONTROL@", f"{control:.4f}")
-    body = body.replace("@FREQUENCY@", str(CARRIER))
+    body = fill((DECKS / "tune_noise.sp").read_text(),
+                {"@CODE@": code, "@OPERATING_CONTROL@": f"{control:.4f}", "@FREQUENCY@": CARRIER})
     run_deck(corner.folder, "tune_noise", body, extra=BIAS)
     records = read_records(corner.folder / "tune_noise.txt",
                            {"tune_tank_y": 1, "tune_tank_noise": 1, "gate_noise_single": 3, "gate_noise_pair": 3})
@@ -488,11 +485,11 @@ def transient_error(corner, oscillator):
     """The model's largest error against the whole circuit's transients at the same corner and q, at the band's
     two ends: code 15 at 0.2 V and code 0 at 1.6 V; the other two corners of the plan were dropped to save CI
     time."""
-    body = (DECKS / "transient.sp").read_text()
-    body = body.replace("@QCOIL@", f"{corner.qcoil:g}").replace("@FIXTURE@", inline_includes(ROOT / "benches" / "fixture.spice"))
-    body = body.replace("@BITS@", (ROOT / "benches" / "bits.spice").read_text())
-    body = body.replace("@CONTROL@", (ROOT / "benches" / "control.spice").read_text())
-    body = body.replace("@TANK_MODE@", (ROOT / "benches" / "tank_mode.spice").read_text())
+    body = fill((DECKS / "transient.sp").read_text(), {
+        "@QCOIL@": f"{corner.qcoil:g}", "@FIXTURE@": inline_includes(ROOT / "benches" / "fixture.spice"),
+        "@BITS@": (ROOT / "benches" / "bits.spice").read_text(),
+        "@CONTROL@": (ROOT / "benches" / "control.spice").read_text(),
+        "@TANK_MODE@": (ROOT / "benches" / "tank_mode.spice").read_text()})
     run_deck(corner.folder, "transient", body)
     rows = read_records(corner.folder / "transient.txt", {"transient": 3})["transient"]
     if len(rows) != TRANSIENT_CASES:

@@ -9,6 +9,7 @@ import time
 import pytest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "cpu_time.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("cpu_time", SCRIPT)
 cpu_time = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cpu_time)
@@ -88,10 +89,14 @@ def test_garbled_samples_fail(tmp_path, lines):
 def test_missing_or_empty_samples_fail(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "report", str(tmp_path / "none.txt")],
                             capture_output=True, text=True)
-    assert result.returncode == 1 and "was not written" in result.stderr
+    assert result.returncode == 1 and "cannot read" in result.stderr
     result = subprocess.run([sys.executable, str(SCRIPT), "report", str(write(tmp_path / "cpu.txt", []))],
                             capture_output=True, text=True)
     assert result.returncode == 1 and "no process" in result.stderr
+    (tmp_path / "empty.txt").write_text("")
+    result = subprocess.run([sys.executable, str(SCRIPT), "report", str(tmp_path / "empty.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "empty file" in result.stderr
     (tmp_path / "bad.txt").write_text("folder seconds\n")
     result = subprocess.run([sys.executable, str(SCRIPT), "report", str(tmp_path / "bad.txt")],
                             capture_output=True, text=True)
