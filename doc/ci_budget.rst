@@ -230,7 +230,10 @@ user and 134 s of system time). The four sign-off configurations, side by
 side, took 1263 s of wall time and 7592 s of cpu time: ``vco`` 1263 s and
 6479 s, ``crossings`` 299 s and 1064 s, ``vco_core`` 19 s and 12 s,
 ``vco_tune`` 26 s and 37 s. The longest single run was ``top`` at tt, Q 6
-(283 s). The same log's table, sampled from ``/proc``:
+(283 s). A second ``.ci/run`` on the same machine, of 2089d61, which changes
+no bench or netlist and gave every row the same figure, took 22.8 minutes
+and 138 CPU-minutes, so the cpu time of one run varies by about 7%. The
+first run's table, sampled from ``/proc``:
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +293,7 @@ cores, as its README gives it, took 43 minutes and 264 CPU-minutes
 configurations one after another);
 its log gave no cpu time by bench. The cut is 51% of the cpu time and 50%
 of the wall time. The budget of 120 CPU-minutes and 20 minutes is still
-missed by 9 CPU-minutes and 1.6 minutes, and is listed in
+missed by 9 to 18 CPU-minutes and 1.6 to 2.8 minutes, and is listed in
 ``signoff/pending`` (``ci_time``). Two costs stand out: ``top``, whose
 1.425 us its rows fix, and the model, whose tuning grid of about 2,100
 operating points converges only by gmin stepping, some 50 Newton

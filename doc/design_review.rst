@@ -574,6 +574,6 @@ buffer, whose mirrors of up to 100 fingers Magic extracts finger by finger.
      - CI's log: ``make test``'s wall and cpu time, each configuration's
        wall and cpu time and longest run, and the table of cpu time by
        configuration and bench. The ``.ci/run`` of d6318db took 129
-       CPU-minutes and 21.6 minutes on 8 cores, half of the 264 before and
-       still over the 120 and 20 aimed at; the miss is listed in
+       CPU-minutes and 21.6 minutes on 8 cores and that of 2089d61 138 and
+       22.8, half of the 264 before and still over the 120 and 20 aimed at; the miss is listed in
        ``signoff/pending`` (ci_time).

@@ -309,7 +309,9 @@ longest single run 283 s (`top`, tt, Q 6), `signoff/crossings.toml` 1064 s,
 and the core's and the tuning network's own configurations 12 and 37 s. The
 table of cpu time by bench in the same log puts `top` (1578 s), the model
 (1413 s) and `startup` (1193 s, with 612 s more at the crossings) first. This
-is half of the previous revision's 264 CPU-minutes and 43 minutes, but over
+is half of the previous revision's 264 CPU-minutes and 43 minutes (a second
+`.ci/run`, of 2089d61, took 138 CPU-minutes and 22.8 minutes with the same
+figures), but over
 the 120 CPU-minutes and 20 minutes CI aims at, which is listed in
 `signoff/pending`. `make test` prints these figures for each
 configuration. `signoff/blocks.toml` holds the undrawn blocks and the
