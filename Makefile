@@ -19,6 +19,10 @@ top: $(MERGED) $(CTRL_NETLIST)
 startup freq power push alc_step bias detector tune tune_swing band_switch standby coil model: $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
+# the slowest start-up, at ss, 1.62 V and 125 C with high passives, read against the swing settled at 2.5 us
+startup-settled: $(MERGED)
+	$(SIGNOFF) sim signoff/slow_hot.toml startup_settled --corner ss_res_high_hot
+
 coil-netlist:
 	$(PYTHON) model/coil_netlist.py
 
@@ -34,12 +38,12 @@ $(CTRL_NETLIST): rtl/vco_ctrl.sv flow/config.mk flow/ctrl_spice.py flow/Makefile
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the whole sign-off of each configuration, the four side by side so that the short ones fill the cores
+# the whole sign-off of each configuration, all side by side so that the short ones fill the cores
 # the whole circuit's last long runs leave idle; each configuration's output is printed once all have
 # ended, with its wall time, its cpu time (every ngspice and checker process it waited for) and its longest
 # single run, a run's time being from its command file being written to its log's last write. A sampler
 # reads every process under build/signoff from /proc and prints cpu time by configuration and bench.
-CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml
+CONFIGS = signoff/vco_core.toml signoff/vco_tune.toml signoff/vco.toml signoff/crossings.toml signoff/slow_hot.toml
 CPU_SAMPLES = build/cpu_samples.txt
 
 signoff: $(MERGED) $(CTRL_NETLIST)
@@ -132,4 +136,4 @@ sweep: $(MERGED) $(CTRL_NETLIST)
 		--freq "tt" ../$(SWEEP)/freq_tt --freq "ss_cold" ../$(SWEEP)/freq_ss_cold --freq "ff_hot" ../$(SWEEP)/freq_ff_hot \
 		--model "tt" "$$(ls ../$(SWEEP)/model_tt/spec/model/*/model_curves.txt 2>/dev/null | head -n 1)"
 
-.PHONY: all top startup freq power push alc_step bias detector tune tune_swing band_switch standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout merged montecarlo sweep test
+.PHONY: all top startup startup-settled freq power push alc_step bias detector tune tune_swing band_switch standby coil coil-netlist rtl flow model ctrl-netlist unit signoff layout merged montecarlo sweep test

@@ -27,7 +27,7 @@ set num_threads=1
 op
 let vsd = v(vdd) - v(xtail.drain)
 let satfix = @m.xtail.xmfix0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let satsteer = @m.xtail.xmsteer.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let satsteer = @m.xtail.xmheld.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let enable_ma = abs(@m.xtail.xmsw.msky130_fd_pr__pfet_01v8_lvt[id]) * 1000
 let saturation = abs(satfix)
 if abs(satsteer) > saturation

@@ -1,7 +1,6 @@
 supply pushing at 2.44 GHz
 .param supply=1.75 qcoil=6 t_enable=1n
-* the code and control that put the typical corner within 5 MHz of 2.44 GHz, at each coil q
-.param code=7 control={qcoil < 7 ? 1.2 : 1.07}
+.include benches/carrier.spice
 .include benches/fixture.spice
 .include benches/bits.spice
 .include benches/control.spice

@@ -567,6 +567,45 @@ now run between the units, two units to a branch, the unit pitch is 9.6 um
 and the strips 7 um, which gave 35.9 pH and 39 fF less on each side
 (Magic's extraction of ``signoff/vco_tune.toml``).
 
+The amplitude loop's own noise reached the tail
+-----------------------------------------------
+The phase-noise estimate read -112.6 dBc/Hz at tt, Q 6, but its tail-noise
+deck held VSTEER with an ideal source, so the loop's own devices never
+reached the tail, and it took the frequency's sensitivity to the tail
+current as the fixed part's capacitance alone, open loop (-6.2 MHz/mA).
+With VSTEER free at the offset and the OTA balanced by a source in series
+with the detector, ``.noise`` of the tail current into the core gave
+6.96 nA/rtHz at 1 MHz, 55% of it from the set-point reference, 34% from
+the OTA (28% from its mirror load), 11% from the detector and the replica
+and 0.6% from the tail itself. A 250 uA step drawn out of the tail of the
+whole circuit (extracted core and tuning network, code 7, VCTRL 1.2 V)
+moved the frequency by 13.2 MHz/mA at once and by 3.67 MHz/mA at 1 MHz,
+where the loop's gain was still about 3.6. Together they give
+-94.9 dBc/Hz. In band, the loop forces twice its input-referred noise,
+109 nV/rtHz, onto the swing, and the frequency moves about 120 MHz per
+volt of swing, so a loop still fast at 1 MHz would need about
+12 nV/rtHz. The set point cannot be made that quiet: its current runs in
+standby (99.2 uA against 100 uA), and a filter slow enough would break the
+reference's 4 us settling.
+
+The loop's gain at 1 MHz was cut instead. The steered tail is split into 2
+trim fingers on its diode and 98 fingers on a held gate. A switch joins the
+two through start-up and opens about 0.8 us after enable, after which the
+OTA reaches the tail through the trim fingers alone, so its gain at 1 MHz
+is about 0.07. The first cut held the gate on its capacitance alone and
+read -116.7 dBc/Hz for the tail's and the loop's term, but its review
+found the switch's junctions leaking 76 pA off the gate at 125 C and the
+held current moving 1% per kelvin (H2 and H3). A follower of a few nA now
+keeps the held gate on the diode's level with a time constant near
+0.1 ms. At 0.6 to 1 nA it stalled KLU at ss, 1.62 V, 125 C (time step too
+small at enable), so it runs at about 3 nA. A 5 pF hold capacitor raised the
+start-up overshoot at tt from 0.3 to 3.1% through the switch's pole, and
+the hold capacitor is 2 pF. The model's estimate now takes the tail's
+noise with the loop in it (VSTEER free, the hold in place) through the
+whole circuit's response to a tail step after the hold, and the row
+phase_noise_tail_loop holds that term alone. The runs of the first
+revision were decks of this change's own model against the old tail.
+
 Design failures met in the model and its tests
 ==============================================
 

@@ -577,3 +577,68 @@ buffer, whose mirrors of up to 100 fingers Magic extracts finger by finger.
        CPU-minutes and 21.6 minutes on 8 cores and that of 2089d61 138 and
        22.8, half of the 264 before and still over the 120 and 20 aimed at; the miss is listed in
        ``signoff/pending`` (ci_time).
+
+Review of the held steered tail (H1 to H6)
+------------------------------------------
+
+The loop's own noise reached the tail and left the phase-noise estimate at
+about -95 dBc/Hz (H1), so the steered tail was split into trim fingers on
+its diode and held fingers that follow it slowly after start-up. The
+specification and the changed plan (the held fingers on their gate
+capacitance alone, with no follower) were given to a review that had no
+part in the design, which reported H2 to H6 from decks of single devices
+and blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - At tt, Q 6 the loop's own noise through its open-loop gain at 1 MHz
+       gives about -95 dBc/Hz against -108 (``doc/design_failures.rst``).
+     - fatal
+     - 98 of the steered tail's 100 fingers are held after start-up, so the
+       ota reaches the tail through two.
+     - phase_noise, phase_noise_tail_loop.
+   * - H2
+     - At 125 C the track switch's junctions leak 76 pA off the held gate,
+       which falls 43 mV/ms and takes the tail 20% high within about 1.2 ms.
+     - serious
+     - A follower of about 3 nA keeps the held gate on the diode's level
+       with a time constant near 0.1 ms, so the leakage is a small offset.
+     - hold_loop_margin; the ``model`` bench's AC run of the tail and the
+       loop, which holds the follower.
+   * - H3
+     - With its gate frozen, the held current moves about 1% per kelvin, so
+       a warming of 31 K leaves the amplitude window.
+     - serious
+     - The follower carries temperature to the held fingers.
+     - as H2.
+   * - H4
+     - The trim fingers can take away only their own current, 53 uA at tt.
+     - moderate
+     - The follower carries every slow correction to the held fingers; the
+       trim fingers carry only what is faster than about 0.1 ms.
+     - as H2.
+   * - H5
+     - A timer firing between 0.27 and 0.48 us falls inside the loss-step
+       bench's window of 250 to 650 ns.
+     - moderate
+     - The timer is slowed. The tail alone, over five processes, 1.62 and
+       1.98 V, -40 and 125 C and both passive corners, holds between 0.56
+       and 1.05 us, and the whole circuit holds after 0.78 us at tt, ss_cold
+       and ff_hot, so the loss steps are read in the fast loop. After the
+       hold a loss step is corrected by the trim fingers at once and
+       through the follower within about 0.1 ms.
+     - alc_stability; hold_loop_margin.
+   * - H6
+     - pfet_01v8_lvt has no model at a length of 0.15 um.
+     - minor
+     - The switch's pfet is 16/0.35 um; its gates move slowly, so the
+       channel charge returns to the diode's side.
+     - frequency_settling.

@@ -36,6 +36,15 @@ LOCAL_POINTS = 19
 KVCO_CODES = (0, 15)
 TRANSIENT_CASES = 2
 
+# the tail's step response at the 2.44 GHz point, at tt only: the step comes after the hold (about 0.8 us
+# after enable at tt) and is read over 500 ns against a run without it
+NOISE_CORNER = "tt"
+TAIL_LOOP_TERM = "tail and loop near the carrier through the whole circuit's step response"
+RESPONSE_STEP = 250e-6
+RESPONSE_AT = 1.0e-6
+RESPONSE_WINDOW = 500e-9
+RESPONSE_MAX_STEP = "16p"
+
 # the core's gate bias settles within 60 ns of a drive; ten cycles are then read
 SETTLE = 60e-9
 SWING_CYCLES = 10
@@ -65,9 +74,24 @@ def inline_includes(path):
     return "\n".join(lines)
 
 
-def run_deck(folder, name, body, extra=()):
-    """Runs one deck with the corner's header and the configured netlists; returns its log."""
-    folder = pathlib.Path(folder)
+def balanced_loop(folder):
+    """The loop block as configured, with its ota's detector input brought out as a port, so that a source
+    in series can balance the ota at its operating point in .noise."""
+    text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    block = re.search(r"^\.subckt\s+vco_alc\s+([^\n]*)\n(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise BenchError("the configured netlist holds no vco_alc")
+    body, count = re.subn(r"^(x\S+\s+vsteer\s+)det(\s+otatail\s)", r"\1detector_in\2", block.group(2),
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise BenchError(f"vco_alc has {count} ota inputs on det driving vsteer, not one")
+    path = pathlib.Path(folder) / "loop_balanced.spice"
+    path.write_text(f".subckt vco_alc_balanced {block.group(1).strip()} det detector_in\n{body}.ends\n")
+    return path
+
+
+def write_deck(folder, name, body, extra=()):
+    """Writes one deck with the corner's header and the configured netlists into the run's folder."""
     left = re.search(r"@[A-Z_]+@", body)
     if left:
         raise BenchError(f"{name}.sp: {left.group(0)} was left unfilled")
@@ -75,18 +99,39 @@ def run_deck(folder, name, body, extra=()):
     deck = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     deck += [f".include {path}" for path in extra]
     deck.append(rest)
-    (folder / f"{name}.sp").write_text("\n".join(deck))
-    for stale in folder.glob(f"{name}.txt"):
+    (pathlib.Path(folder) / f"{name}.sp").write_text("\n".join(deck))
+    for stale in pathlib.Path(folder).glob(f"{name}.txt"):
         stale.unlink()
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
+
+
+def checked_log(folder, name, returncode):
+    text = (pathlib.Path(folder) / f"{name}.log").read_text(errors="replace")
+    if returncode != 0:
+        raise BenchError(f"ngspice failed on {name}.sp, see {pathlib.Path(folder) / (name + '.log')}")
     for line in text.splitlines():
         if line.startswith("Error") or "aborted" in line:
             raise BenchError(f"{name}.sp: {line.strip()}")
     return text
+
+
+def run_decks(folder, decks, extra=()):
+    """Runs decks side by side, one ngspice process each; returns their logs by name."""
+    running = []
+    for name, body in decks.items():
+        write_deck(folder, name, body, extra)
+        log = open(pathlib.Path(folder) / f"{name}.log", "w")
+        running.append((name, log, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                                    stderr=subprocess.STDOUT)))
+    codes = {}
+    for name, log, process in running:
+        codes[name] = process.wait()
+        log.close()
+    return {name: checked_log(folder, name, code) for name, code in codes.items()}
+
+
+def run_deck(folder, name, body, extra=()):
+    """Runs one deck with the corner's header and the configured netlists; returns its log."""
+    return run_decks(folder, {name: body}, extra)[name]
 
 
 def read_records(path, expected):
@@ -274,6 +319,7 @@ class Corner:
     """The corner the model runs at, and the folder its decks run in."""
 
     def __init__(self):
+        self.name = environment("SIGNOFF_CORNER")
         self.folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         self.supply = float(environment("SIGNOFF_VDD"))
         self.temperature = float(environment("SIGNOFF_TEMP"))
@@ -316,27 +362,32 @@ class FixedPart:
             0.0, corner.qcoil, tuning=tuning.capacitance(c, MID_CONTROL, set_point), bus=bus) - CARRIER))
         resistance = 1 / (coil_loss + tuning.conductance(code, MID_CONTROL))
 
-        # tail: the largest current it gives, and its noise at the current the set point needs
+        # tail: the largest current it gives, and its noise at the current the set point needs, the loop's
+        # devices included
         body = fill((DECKS / "tail_noise.sp").read_text(), {
             "@SUPPLY@": corner.supply, "@CURRENT@": tank.tail_current(set_point, resistance), "@DOUBLE@": 2 * CARRIER})
-        run_deck(corner.folder, "tail_noise", body)
-        records = read_records(corner.folder / "tail_noise.txt",
-                               {"tail_largest": 1, "tail_current": 1, "tail_noise_offset": 2, "tail_noise_double": 1})
+        run_deck(corner.folder, "tail_noise", body, extra=[ROOT / "spice" / "divider_load.spice", balanced_loop(corner.folder)])
+        records = read_records(corner.folder / "tail_noise.txt", {"tail_largest": 1, "tail_balance": 1, "tail_current": 1,
+                                                                  "tail_noise_offset": 2, "tail_noise_double": 1,
+                                                                  "loop_response": 3})
         self.peak = tank.amplitude(set_point, records["tail_largest"][0][0], resistance)
         self.current = records["tail_current"][0][0]
         self.tail_offsets = by_offset(records["tail_noise_offset"], "the tail's noise")
         self.tail_double = records["tail_noise_double"][0][0]
 
-        # core, loop and buffer at that current and 10% either side, driven by the swing, so that the
-        # core's devices count as they conduct over the cycle
-        currents = [self.current * scale for scale in (0.9, 1.0, 1.1)]
+        # the loop once held: the ota's input to the tail's current from the same deck, closed through the
+        # tank and detector as half of a current-limited tank's 4 R / pi
+        response = sorted(records["loop_response"])
+        self.hold_margin = tank.loop_margin([row[0] for row in response], [complex(row[1], row[2]) for row in response],
+                                            2 * resistance / math.pi)
+
+        # core, loop and buffer at that current, driven by the swing, so that the core's devices count as
+        # they conduct over the cycle
         body = fill((DECKS / "fixed_swing.sp").read_text(), {
-            "@CURRENTS@": " ".join(f"{value:.6g}" for value in currents), "@FREQUENCY@": CARRIER,
+            "@CURRENTS@": f"{self.current:.6g}", "@FREQUENCY@": CARRIER,
             "@SETTLE_END@": f"{SETTLE + SWING_CYCLES / CARRIER:.6g}", "@SETTLE@": SETTLE, "@PEAK@": f"{self.peak:.6g}"})
         run_deck(corner.folder, "fixed_swing", body, extra=FIXED_BLOCK)
-        fixed = [(value, swing_capacitance(corner.folder / f"swing_{value:.6g}.txt", CARRIER)) for value in currents]
-        self.capacitance = fixed[1][1]
-        self.capacitance_per_amp = (fixed[2][1] - fixed[0][1]) / (fixed[2][0] - fixed[0][0])
+        self.capacitance = swing_capacitance(corner.folder / f"swing_{self.current:.6g}.txt", CARRIER)
 
 
 class Oscillator:
@@ -395,9 +446,46 @@ def modulation(corner, oscillator, code, control):
     return response
 
 
-def phase_noise(corner, oscillator, code, control):
-    """Phase noise at each offset: white current noise across the tank, and the frequency noise of the
-    varactor taps and the tail through their kvco."""
+def tail_response(corner):
+    """The frequency's response to a step of current drawn out of the tail, from the whole circuit at the
+    2.44 GHz point after the hold, against a run without the step; its transfer at each offset."""
+    values = {"@QCOIL@": f"{corner.qcoil:g}", "@CARRIER@": (ROOT / "benches" / "carrier.spice").read_text(),
+              "@FIXTURE@": inline_includes(ROOT / "benches" / "fixture.spice"),
+              "@BITS@": (ROOT / "benches" / "bits.spice").read_text(),
+              "@CONTROL@": (ROOT / "benches" / "control.spice").read_text(),
+              "@T_STEP@": f"{RESPONSE_AT:.6g}", "@T_RISE@": f"{RESPONSE_AT + 100e-12:.6g}",
+              "@T_END@": f"{RESPONSE_AT + RESPONSE_WINDOW:.6g}", "@MAX_STEP@": RESPONSE_MAX_STEP}
+    template = (DECKS / "tail_response.sp").read_text()
+    run_decks(corner.folder, {name: fill(template, {**values, "@NAME@": name, "@STEP@": f"{step:g}"})
+                              for name, step in (("response_base", 0.0), ("response_step", RESPONSE_STEP))})
+    runs = []
+    for name in ("response_base", "response_step"):
+        held = read_records(corner.folder / f"{name}.txt", {"held": 1})["held"][0][0]
+        if held > 0.1 * corner.supply:
+            raise BenchError(f"{name}: the hold had not come by the step ({held:.3g} V on its track line)")
+        data = tank.np.loadtxt(corner.folder / f"{name}_run.txt", skiprows=1, ndmin=2)
+        if data.shape[1] != 2:
+            raise BenchError(f"{name}_run.txt does not hold time and voltage")
+        runs.append(tank.cycle_frequencies(data[:, 0], data[:, 1]))
+    (times, base), (_, stepped) = runs
+    cycles = min(len(base), len(stepped))
+    after = times[:cycles] > RESPONSE_AT
+    response = (stepped[:cycles] - base[:cycles])[after] / RESPONSE_STEP
+    window = times[:cycles][after] - RESPONSE_AT
+
+    # an offset whose period exceeds four windows takes the response at the window's end, which the trim
+    # loop has not yet pulled down, so that term errs high
+    ending = float(tank.np.mean(response[window >= 0.9 * window[-1]]))
+    transfer = {offset: abs(tank.step_transfer(window, response, offset)) if offset * RESPONSE_WINDOW >= 0.25 else abs(ending)
+                for offset in OFFSETS}
+    print(f"model: tail step response {response[:3].mean() * 1e-3 / 1e6:.2f} MHz/mA at once, "
+          f"{transfer[OFFSET] * 1e-3 / 1e6:.2f} at {OFFSET / 1e6:g} MHz, {ending * 1e-3 / 1e6:.2f} at the window's end")
+    return transfer
+
+
+def phase_noise(corner, oscillator, code, control, transfer):
+    """Phase noise at each offset: white current noise across the tank, the frequency noise of the varactor
+    taps through their kvco, and the tail's noise with the loop's through the whole circuit's transfer."""
     fixed = oscillator.fixed
     carrier = oscillator.frequency(code, control)
     tuning_capacitance = oscillator.tuning.capacitance(code, control, fixed.peak)
@@ -405,8 +493,6 @@ def phase_noise(corner, oscillator, code, control):
     kvco = (oscillator.frequency(code, min(control + step, CONTROL_RANGE[1]))
             - oscillator.frequency(code, max(control - step, CONTROL_RANGE[0]))) \
         / (min(control + step, CONTROL_RANGE[1]) - max(control - step, CONTROL_RANGE[0]))
-    kcurrent = (oscillator.frequency(code, control, extra=fixed.capacitance_per_amp * fixed.current * 0.01) - carrier) \
-        / (fixed.current * 0.01)
 
     # core, loop and buffer's noise at the operating current, small signal at their bias
     body = fill((DECKS / "fixed.sp").read_text(), {"@CURRENT@": f"{fixed.current:.6g}", "@FREQUENCY@": CARRIER})
@@ -449,7 +535,7 @@ def phase_noise(corner, oscillator, code, control):
     def frequency_terms(offset):
         return {
             "varactor taps and feeds through each group's kvco": sum(k ** 2 * noises[offset] for k, noises in zip(group_kvco, gate_noises)),
-            "tail near the carrier through its frequency sensitivity": kcurrent ** 2 * fixed.tail_offsets[offset],
+            TAIL_LOOP_TERM: transfer[offset] ** 2 * fixed.tail_offsets[offset],
         }
 
     slope = tank.susceptance_slope(carrier, fixed.capacitance, corner.qcoil, tuning=tuning_capacitance, bus=oscillator.bus)
@@ -460,9 +546,10 @@ def phase_noise(corner, oscillator, code, control):
     for name, value in frequency_terms(OFFSET).items():
         print(f"model: {name}: {value:.3g} Hz^2/Hz, alone {10 * math.log10(value / (2 * OFFSET ** 2)):.1f} dBc/Hz")
     print(f"model: group kvco " + ", ".join(f"{k / 1e6:.1f}" for k in group_kvco) + " MHz/V")
-    print(f"model: code {code} at {control:.3f} V, {carrier / 1e9:.4f} GHz, kvco {kvco / 1e6:.1f} MHz/V, "
-          f"{kcurrent * 1e-3 / 1e6:.3f} MHz/mA of tail")
-    return spectrum
+    print(f"model: code {code} at {control:.3f} V, {carrier / 1e9:.4f} GHz, kvco {kvco / 1e6:.1f} MHz/V, tail noise "
+          f"{math.sqrt(fixed.tail_offsets[OFFSET]) * 1e9:.3f} nA/rtHz at {OFFSET / 1e6:g} MHz")
+    tail_loop = frequency_terms(OFFSET)[TAIL_LOOP_TERM]
+    return spectrum, 10 * math.log10(tail_loop / (2 * OFFSET ** 2))
 
 
 def write_curves(folder, oscillator, response, spectrum):
@@ -476,9 +563,10 @@ def write_curves(folder, oscillator, response, spectrum):
         curves.write("modulation_hz kvco_share\n")
         for frequency_hz, share in response:
             curves.write(f"{frequency_hz:.4e} {share:.5f}\n")
-        curves.write("offset_hz pn_dbc\n")
-        for offset, value in spectrum.items():
-            curves.write(f"{offset:.0e} {value:.2f}\n")
+        if spectrum:
+            curves.write("offset_hz pn_dbc\n")
+            for offset, value in spectrum.items():
+                curves.write(f"{offset:.0e} {value:.2f}\n")
 
 
 def transient_error(corner, oscillator):
@@ -522,9 +610,14 @@ def main(arguments):
         print(f"bus_inductance_ph = {bus * 1e12:.6g}")
         return
 
+    # phase noise is stated at the typical corner alone, and its whole-circuit response runs there alone
     code, control = oscillator.carrier_point()
     response = modulation(corner, oscillator, code, control)
-    spectrum = phase_noise(corner, oscillator, code, control)
+    spectrum = None
+    if corner.name == NOISE_CORNER:
+        spectrum, tail_loop = phase_noise(corner, oscillator, code, control, tail_response(corner))
+    else:
+        print(f"model: phase noise is estimated at {NOISE_CORNER} alone")
     write_curves(corner.folder, oscillator, response, spectrum)
     f_err = transient_error(corner, oscillator)
 
@@ -532,7 +625,10 @@ def main(arguments):
     print(f"kvco_ratio = {kvco_ratio:.6g}")
     print(f"bus_inductance_ph = {bus * 1e12:.6g}")
     print(f"kvco_modulation_ratio = {response[-1][1]:.6g}")
-    print(f"pn_dbc = {spectrum[OFFSET]:.6g}")
+    print(f"hold_loop_margin_deg = {fixed.hold_margin:.6g}")
+    if spectrum:
+        print(f"pn_dbc = {spectrum[OFFSET]:.6g}")
+        print(f"pn_tail_loop_dbc = {tail_loop:.6g}")
     print(f"f_err_pct = {f_err:.6g}")
     print(f"amplitude_v = {fixed.peak:.6g}")
 

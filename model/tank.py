@@ -176,3 +176,61 @@ def fundamental_capacitance(time, voltage, current, frequency):
     phasor = np.exp(-1j * omega * time)
     admittance = np.trapezoid(np.asarray(current) * phasor, time) / np.trapezoid(np.asarray(voltage) * phasor, time)
     return float(admittance.imag / omega)
+
+
+def cycle_frequencies(time, voltage, least_cycles=20):
+    """Each whole cycle's frequency, from the rising zero crossings of a differential voltage, at its midpoint."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or not np.isfinite(voltage).all():
+        raise ValueError("time and voltage must be one finite run")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise")
+    rising = np.flatnonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))
+    crossings = time[rising] - voltage[rising] * (time[rising + 1] - time[rising]) / (voltage[rising + 1] - voltage[rising])
+    if len(crossings) - 1 < least_cycles:
+        raise ValueError(f"{max(len(crossings) - 1, 0)} whole cycles, fewer than {least_cycles}")
+    return 0.5 * (crossings[1:] + crossings[:-1]), 1 / np.diff(crossings)
+
+
+def step_transfer(times, response, frequency, settled_fraction=0.1):
+    """Transfer at a frequency from a response to a unit step at time 0, sampled after it.
+
+    The response is taken as constant past the window at the mean of its last settled_fraction, so the
+    transfer is that value plus j w times the transform of the response's departure from it.
+    """
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if times.ndim != 1 or times.shape != response.shape or len(times) < 20 or not np.isfinite(response).all():
+        raise ValueError("the step response must be a finite run of at least 20 points")
+    if times[0] < 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("the step response's times must rise from the step")
+    if frequency <= 0 or not 0 < settled_fraction <= 0.5:
+        raise ValueError("the frequency must be positive and the settled fraction within (0, 0.5]")
+    if frequency * times[-1] < 0.25:
+        raise ValueError(f"a window of {times[-1]:.3g} s is too short for {frequency:.3g} Hz")
+
+    omega = 2 * math.pi * frequency
+    settled = float(np.mean(response[times >= times[-1] * (1 - settled_fraction)]))
+    window = np.concatenate(([0.0], times))
+    departure = np.concatenate(([response[0]], response)) - settled
+    return settled + 1j * omega * np.trapezoid(departure * np.exp(-1j * omega * window), window)
+
+
+def loop_margin(frequencies, response, gain, band=(0.5, 2.0)):
+    """Least phase margin, in degrees, of a negative-feedback loop whose gain is -gain * response, over the
+    frequencies where that gain's magnitude lies within band; the band stands for the uncertainty of gain."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != response.shape or len(frequencies) < 3:
+        raise ValueError("frequencies and response must be one curve of at least three points")
+    if not np.isfinite(frequencies).all() or not np.isfinite(response).all() or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must rise and every point must be finite")
+    if gain <= 0 or not 0 < band[0] < 1 < band[1]:
+        raise ValueError("the gain must be positive and the band must hold unity")
+    loop = -gain * response
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1 or magnitude[-1] >= 1:
+        raise ValueError("the loop's gain does not cross unity within the frequencies given")
+    near = (magnitude >= band[0]) & (magnitude <= band[1])
+    return float(np.min(180 + np.degrees(np.angle(loop[near]))))

@@ -13,12 +13,45 @@ xcf2 gfix vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xmfix0 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=2 nf=100 ad=84.1 as=85.8 pd=604 ps=616
 xmfix1 drain gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=580 l=2 nf=100 ad=84.1 as=85.8 pd=604 ps=616
 
-* steered part, 50 times its diode
-xmsteer drain gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=700 l=0.5 nf=100 ad=101.5 as=103.5 pd=729 ps=743.6
+* steered part, 50 times its diode: 2 trim fingers on the diode, 98 on gheld, which tracks the diode through
+* start-up and follows it only slowly once held, so that the ota's noise reaches the tail through the trim
+* fingers alone
+xmtrim drain gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xmheld drain gheld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=686 l=0.5 nf=98 ad=99.5 as=101.5 pd=715 ps=729
 xmsdio gsteer gsteer vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * vsteer transconductor, wide so that 150 uA, 7.5 mA steered, needs vsteer below 0.9 V
 xnsteer gsteer vsteer vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* track switch, closed while en is low and through start-up; its gates move slowly, so the channel
+* charge returns to the diode's side
+xmtrack gsteer timer gheld vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xntrack gsteer track gheld vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xchold gheld vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* follower, about 3 nA, that keeps gheld on the diode's level with a time constant near 0.1 ms, so the held
+* current follows temperature and the switch's junction leakage, while at 1 MHz the ota reaches the tail
+* through the trim fingers alone; at 1 nA klu lost convergence at ss and 125 C
+xmfin fmirror gsteer ftail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfout gheld gheld ftail vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfm1 fmirror fmirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfm2 gheld fmirror vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmft ftail fbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* its bias, 52 nA from gfix, a fifth of it into the diode and a quarter of that into the follower
+xmfb1 fdiv gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfb1 fdiv fdiv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnfb2 fbias fdiv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfb2 fbias fbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold timer: about 0.3 uA from gfix charges the timer cap from enable, so the switch opens near 0.8 us;
+* the cap is emptied while en is low
+xmtch tsource gfix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtsw timer enb tsource vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xntd timer enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct timer vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xmti track timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnti track timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * enable switch in the drain, so that the gates keep their bias and caps while disabled; l 0.5 because
 * at l 0.35 it leaked 0.25 mA at ff_hot while off

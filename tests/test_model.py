@@ -332,3 +332,114 @@ def test_bus_resistance_known_answer():
 def test_bus_resistance_refuses_bad_geometry(geometry):
     with pytest.raises(ValueError):
         tank.bus_resistance(*geometry)
+
+
+def first_order_step(times, start, end, constant):
+    return end + (start - end) * np.exp(-np.asarray(times) / constant)
+
+
+def first_order_transfer(frequency, start, end, constant):
+    # a step response from start to end with one time constant: end + (start - end) jwt / (1 + jwt)
+    jwt = 2j * math.pi * frequency * constant
+    return end + (start - end) * jwt / (1 + jwt)
+
+
+def test_cycle_frequencies_of_a_sine():
+    time = np.arange(0, 200e-9, 2e-12)
+    times, frequencies = tank.cycle_frequencies(time, 0.4 * np.sin(2 * math.pi * 2.44e9 * time + 0.3))
+    assert frequencies == pytest.approx(2.44e9, rel=1e-5)
+    assert len(times) > 480
+
+
+def test_cycle_frequencies_refuses_a_short_or_garbled_run():
+    time = np.arange(0, 5e-9, 2e-12)
+    with pytest.raises(ValueError):
+        tank.cycle_frequencies(time, np.sin(2 * math.pi * 2.44e9 * time))
+    time = np.arange(0, 50e-9, 2e-12)
+    voltage = np.sin(2 * math.pi * 2.44e9 * time)
+    with pytest.raises(ValueError):
+        tank.cycle_frequencies(time[::-1], voltage)
+    voltage[100] = np.nan
+    with pytest.raises(ValueError):
+        tank.cycle_frequencies(time, voltage)
+
+
+def test_step_transfer_of_a_first_order_response():
+    # 13 MHz/mA at once falling to 1 MHz/mA with 60 ns, read at 1 and 10 MHz within 2%
+    times = np.arange(0.2e-9, 600e-9, 0.41e-9)
+    response = first_order_step(times, 13.0, 1.0, 60e-9)
+    for frequency in (1e6, 10e6):
+        expected = first_order_transfer(frequency, 13.0, 1.0, 60e-9)
+        assert abs(tank.step_transfer(times, response, frequency)) == pytest.approx(abs(expected), rel=0.02)
+    assert abs(tank.step_transfer(times, response, 1e6)) == pytest.approx(4.68, rel=0.02)
+
+
+def test_step_transfer_keeps_the_sign_and_the_order_of_its_ends():
+    times = np.arange(0.2e-9, 600e-9, 0.41e-9)
+    rising = first_order_step(times, 1.0, 13.0, 60e-9)
+    falling = first_order_step(times, 13.0, 1.0, 60e-9)
+    assert abs(tank.step_transfer(times, rising, 1e6)) == pytest.approx(abs(first_order_transfer(1e6, 1.0, 13.0, 60e-9)), rel=0.02)
+    assert abs(tank.step_transfer(times, rising, 1e6)) > 2 * abs(tank.step_transfer(times, falling, 1e6))
+    assert tank.step_transfer(times, -falling, 1e6) == pytest.approx(-tank.step_transfer(times, falling, 1e6))
+
+
+def test_step_transfer_of_a_slow_tail_stays_within_ten_percent():
+    # a response still falling at the window's end with 2 us, as the trim loop after the hold
+    times = np.arange(0.2e-9, 500e-9, 0.41e-9)
+    response = first_order_step(times, 14.0, 1.0, 2e-6)
+    expected = first_order_transfer(1e6, 14.0, 1.0, 2e-6)
+    assert abs(tank.step_transfer(times, response, 1e6)) == pytest.approx(abs(expected), rel=0.1)
+
+
+@pytest.mark.parametrize("times, response, frequency", [
+    (np.arange(0.2e-9, 600e-9, 0.41e-9), np.full(1463, np.nan), 1e6),
+    (np.arange(0.2e-9, 600e-9, 0.41e-9)[::-1], np.ones(1463), 1e6),
+    (np.arange(0.2e-9, 100e-9, 0.41e-9), np.ones(244), 1e6),
+    (np.arange(0.2e-9, 600e-9, 0.41e-9), np.ones(1462), 1e6),
+    (np.arange(0.2e-9, 600e-9, 0.41e-9), np.ones(1463), 0.0),
+])
+def test_step_transfer_refuses_garbled_input(times, response, frequency):
+    with pytest.raises(ValueError):
+        tank.step_transfer(times, response, frequency)
+
+
+def two_pole_response(frequencies, dc, first, second):
+    # the tail's current falls as the ota's input rises: a negative transfer with two poles
+    return -dc / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / second))
+
+
+def test_loop_margin_of_an_integrator_is_ninety_degrees():
+    frequencies = np.logspace(1, 7, 121)
+    assert tank.loop_margin(frequencies, -1e3 / (1j * frequencies), 1.0) == pytest.approx(90, abs=0.01)
+
+
+def test_loop_margin_of_two_poles_known_answer():
+    # dc gain 100, poles at 1 kHz and 100 kHz: unity near 99 kHz with 45 degrees; the band reaches down
+    # to about 48 kHz, where the margin is least at its upper edge
+    frequencies = np.logspace(1, 7, 1201)
+    response = two_pole_response(frequencies, 100.0, 1e3, 1e5)
+    loop = -response
+    near = (np.abs(loop) >= 0.5) & (np.abs(loop) <= 2)
+    expected = np.min(180 + np.degrees(np.angle(loop[near])))
+    assert tank.loop_margin(frequencies, response, 1.0) == pytest.approx(expected, abs=1e-9)
+    assert 25 < expected < 50
+
+
+def test_loop_margin_picks_the_worst_edge_in_either_case():
+    frequencies = np.logspace(1, 7, 1201)
+    early = two_pole_response(frequencies, 100.0, 1e3, 2e4)
+    late = two_pole_response(frequencies, 100.0, 1e3, 1e6)
+    assert tank.loop_margin(frequencies, early, 1.0) < tank.loop_margin(frequencies, late, 1.0)
+    assert tank.loop_margin(frequencies, late, 1.0) > 75
+
+
+@pytest.mark.parametrize("frequencies, response, gain", [
+    (np.logspace(1, 7, 50)[::-1], -1e3 / (1j * np.logspace(1, 7, 50)[::-1]), 1.0),
+    (np.logspace(1, 7, 50), np.full(50, np.nan + 0j), 1.0),
+    (np.logspace(1, 7, 50), -1e-9 / (1j * np.logspace(1, 7, 50)), 1.0),
+    (np.logspace(1, 7, 50), -1e3 / (1j * np.logspace(1, 7, 50)), -1.0),
+    (np.logspace(1, 7, 50), np.ones(49), 1.0),
+])
+def test_loop_margin_refuses_garbled_input(frequencies, response, gain):
+    with pytest.raises(ValueError):
+        tank.loop_margin(frequencies, response, gain)
