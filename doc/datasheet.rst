@@ -101,7 +101,7 @@ reset_n rises.
 Electrical characteristics
 --------------------------
 
-Figures from the ``make signoff`` of this revision (d6318db), run by
+Figures from the ``make signoff`` of this revision (d10c12a), run by
 ``.ci/run`` on a clean clone (extracted core and tuning network, their
 parallel fingers merged), unless the source says otherwise.
 
@@ -134,19 +134,19 @@ parallel fingers merged), unless the source says otherwise.
      - model
    * - differential tank amplitude, peak
      - 0.64 to 0.96 V
-     - 0.747 to 0.814 V
+     - 0.751 to 0.817 V
      - extracted
    * - the same over 6 mismatch samples at tt
      - 0.64 to 0.96 V
-     - 0.758 to 0.789 V
+     - 0.760 to 0.809 V
      - extracted
    * - start-up to 90% of the swing, from enable
      - at most 200 ns
-     - 91.8 ns, ss_cold, Q 6
+     - 80.7 ns, ss_cold, Q 6
      - extracted
    * - overshoot of the start-up envelope
      - at most 15%
-     - 0.48%, ss_cold, Q 6
+     - 0.32%, ss_cold, Q 6
      - extracted
    * - loop's ring after a step of the tank's loss
      - at most 15%
@@ -154,31 +154,31 @@ parallel fingers merged), unless the source says otherwise.
      - extracted
    * - phase noise at 1 MHz from 2.44 GHz, tt
      - at most -108 dBc/Hz
-     - -112.6 dBc/Hz, Q 6
+     - -113.9 dBc/Hz, Q 6
      - model, estimate
    * - power at tt, 1.8 V, 27 C
      - at most 20 mW
-     - 9.32 mW, Q 6
+     - 9.40 mW, Q 6
      - extracted
    * - swing at the divider's input, peak differential
      - at least 0.3 V
-     - 0.497 V, ss_cold, Q 8
+     - 0.499 V, ss_cold, Q 8
      - extracted
    * - model's frequency against the transistors, code 15 at 0.2 V and code 0 at 1.6 V
      - at most 1%
-     - 0.74%, tt, Q 6
+     - 0.75%, tt, Q 6
      - model and extracted
    * - supply pushing at 2.44 GHz, tt (code 7, 1.2 V at Q 6, 1.07 V at Q 8)
      - at most 40 MHz/V (stretch)
-     - 1.19 MHz/V, Q 6, at 2439.8 MHz
+     - 0.60 MHz/V, Q 6, at 2439.7 MHz
      - extracted
    * - phase noise at 1 MHz, tt
      - at most -115 dBc/Hz (stretch)
-     - -112.6 dBc/Hz, Q 6, missed
+     - -113.9 dBc/Hz, Q 6, missed (-115.1 at Q 8)
      - model, estimate
    * - frequency at 250 ns against 1 us after enable
      - at most 0.1%
-     - 0.021%, ss_cold, Q 6
+     - 0.023%, ss_cold, Q 6
      - extracted
    * - supply current with EN low, tt
      - at most 100 uA
@@ -202,7 +202,7 @@ parallel fingers merged), unless the source says otherwise.
      - model, from the drawn geometry
    * - band switch, code 8 to 7 through vco_ctrl, read 400 ns on
      - 0.5 to 2.5% rise
-     - 1.19 to 1.39%, codes 8 then 7 read at every corner
+     - 1.19 to 1.35%, codes 8 then 7 read at every corner
      - extracted
    * - vco_ctrl: routed violations, setup and hold slack with 5% derate
      - 0, at least 0, at least 0
@@ -237,7 +237,7 @@ At tt the tuning network presents 1.27 pF (code 0, 1.6 V) to
 2.28 pF (code 15, 0.2 V) of differential capacitance, and the bank's
 step is 52 fF (``tune`` bench, extracted; 45 fF at ff_hot and 61 fF at ss_cold). The carrier of 2.44 GHz falls on code 7
 at 0.99 V with the coil at Q 6 and 0.84 V at Q 8 (the model at
-tt; the ``push`` runs read 2439.8 at 1.2 V and 2441.4 at 1.07 V MHz there). The
+tt; the ``push`` runs read 2439.7 MHz at 1.2 V and 2441.3 MHz at 1.07 V there). The
 model's adjacent bands overlap by at least 237% of a code step
 (ss_cold, Q 8).
 
@@ -277,9 +277,33 @@ The detector is a pair of MIM-coupled nfet source followers that conduct
 near the swing's peaks, and the replica is the same pair with no swing.
 The set point is a V_BE plus delta-V_BE term built from like res_high_po
 resistors, so that its fall with temperature cancels the rise of the
-detector's rectification deficit. A five-transistor OTA drives VSTEER. The
-loop settles within 91.8 ns of enable at the slowest corner (ss_cold, Q 6) with an
-overshoot of at most 0.48% (ss_cold, Q 6).
+detector's rectification deficit. A five-transistor OTA drives VSTEER,
+which steers 100 fingers of the tail mirror through a transconductor and a
+diode. The loop settles within 80.7 ns of enable at the slowest corner
+(ss_cold, Q 6) with an overshoot of at most 0.32% (ss_cold, Q 6).
+
+A timer in the tail then opens a switch between the diode and the gate of
+98 of the 100 fingers: 0.78 to 0.82 us after enable at tt, ss_cold and
+ff_hot (whole circuit, extracted), and between 0.56 and 1.05 us over five
+processes, 1.62 and 1.98 V, -40 and 125 C and both passive corners (the tail
+alone, schematic). From then on the OTA reaches the tail directly through
+two fingers, while a follower of about 3 nA carries the diode's level to the
+held gate with a time constant near 0.1 ms, so that temperature and the
+switch's junction leakage are still followed. The held loop's gain at 1 MHz
+is about 0.07 (AC run of the tail and the loop at tt), against about 3.6
+before the hold, which keeps the loop's own noise off the tail near the
+carrier. Its phase margin is at least 56 degrees (ss_cold, Q 8; row
+hold_loop_margin, ``model`` bench). After the hold a change of the tank's
+loss is taken up by the two trim fingers at once, for up to about 1% of the
+tail, and through the follower within about 0.1 ms. A loss of about
+1.5 kOhm switched across the tank 1.1 us after enable lowered the swing by
+6.5%, which the trim fingers had brought back to 5.2% when the loss was
+switched out 0.5 us later; the swing then stood 1.4% high and 0.6% high
+after a further 0.6 us (one run of this revision outside CI, tt, Q 6,
+code 8 at 0.9 V, schematic tail and loop, extracted core and tuning
+network). While EN is low the
+switch is closed and the timer is reset, so every enable starts with the
+whole steered tail on its diode.
 
 .. image:: plots/startup.png
 
@@ -290,14 +314,27 @@ The estimate sums the noise of every block, each taken from ``.noise`` at
 its bias point at the same corner, over the tank's susceptance slope at the
 carrier: the coil's loss, the tuning network, the core with the loop and
 the buffer, and the tail's noise at twice the carrier commutated by the
-core. Two low-frequency sources are added as frequency noise through their
-sensitivities: the varactor taps' and gate feeds' noise through each
-group's own K_VCO (the tap string from the loop block, each group's shared
-tap and its two feeds' own noise), and the tail's noise near the carrier
-(its flicker included) through the frequency's dependence on the tail
-current. The core's devices are counted as they are at the balanced bias
-point, where they are noisiest, so the estimate errs high. At tt, Q 6, at
-the 2.44 GHz point, the terms alone give (the ``model`` bench of this revision's ``make signoff``, schematic tap string and extracted tuning network):
+core. Two low-frequency sources are added as frequency noise: the varactor
+taps' and gate feeds' noise through each group's own K_VCO (the tap string
+from the loop block, each group's shared tap and its two feeds' own noise),
+and the tail's noise near the carrier. That tail noise is taken with the
+amplitude loop's own devices in it, VSTEER free at the offset and the OTA
+balanced at its operating point by a source in series with the detector,
+and with the hold in place, and it is turned into frequency noise by the
+whole circuit's own response: two transients at tt, code 7 at 1.2 V
+(Q 6), with and without a 250 uA step drawn out of the tail 1 us after
+enable, read cycle by cycle over 500 ns. The response is about 13.5 MHz/mA
+and falls slowly as the trim fingers take the step up, and its transform
+at 1 MHz is 14.2 MHz/mA. At 10 and 100 kHz, whose periods exceed that
+window, the response is the early 13.5 MHz/mA over one plus the held
+loop's gain from the AC run of the tail and the loop. There the loop's own
+noise, mostly the flicker noise of the OTA and of the set-point reference,
+leads the estimate (plot below), which a synthesiser's loop suppresses
+within its bandwidth. The core's devices
+are counted as they are at the balanced bias point, where they are
+noisiest, so the estimate errs high. At tt, Q 6, at the 2.44 GHz point,
+the terms alone give (the ``model`` bench, schematic tail, loop and tap
+string, extracted core and tuning network):
 
 .. list-table::
    :header-rows: 1
@@ -313,26 +350,29 @@ the 2.44 GHz point, the terms alone give (the ``model`` bench of this revision's
      - -141.0 dBc/Hz
    * - core, loop and buffer at their bias
      - 3.0e-22 A^2/Hz
-     - -121.8 dBc/Hz
+     - -121.7 dBc/Hz
    * - tail at twice the carrier, commutated
-     - 8.0e-23 A^2/Hz
-     - -127.4 dBc/Hz
-   * - varactor taps and feeds through each group's K_VCO (-15.8, -11.6
-       and -58.3 MHz/V per volt of tap)
+     - 7.8e-23 A^2/Hz
+     - -127.5 dBc/Hz
+   * - varactor taps and feeds through each group's K_VCO (-15.9, -11.7
+       and -57.9 MHz/V per volt of tap)
      - 3.0 Hz^2/Hz
      - -118.2 dBc/Hz
-   * - tail near the carrier through -6.2 MHz/mA
-     - 5.8 Hz^2/Hz
-     - -115.4 dBc/Hz
+   * - tail and loop near the carrier (0.122 nA/rtHz) through the whole
+       circuit's response (14.2 MHz/mA at 1 MHz)
+     - 3.0 Hz^2/Hz
+     - -118.2 dBc/Hz
    * - sum
      -
-     - -112.6 dBc/Hz
+     - -113.9 dBc/Hz
 
-The tail's flicker noise near the carrier, through the core's capacitance
-changing with the tail current, and the top varactor group's tap, through
-its large K_VCO, dominate; at Q 8 the estimate is -113.9 dBc/Hz. The
--108 dBc/Hz row is met with 4.6 dB to spare; the -115 dBc/Hz stretch
-target is missed.
+The top varactor group's tap, through its large K_VCO, and the tail's and
+the loop's noise through the frequency's response to the tail current share
+the lead; at Q 8 the estimate is -115.1 dBc/Hz. The -108 dBc/Hz row is met
+with 5.9 dB to spare at Q 6; the -115 dBc/Hz stretch target is met at Q 8
+and missed by 1.1 dB at Q 6. Before the hold the same estimate read
+-96.1 dBc/Hz at tt, Q 6: the loop's gain was still about 3.6 at 1 MHz, so
+the set point's and the OTA's noise reached the swing in full.
 
 .. image:: plots/phase_noise.png
 
@@ -365,11 +405,15 @@ Integration notes
   2.01 nH spiral of Q 6 and 8 at 2.44 GHz and about 0.1 pF from each end
   to the substrate (``spice/coil.spice``).
 - IREF must be a cascoded 20 uA sink; the tail and the loop scale with it.
+- About 0.8 us after enable the amplitude loop holds 98 of its 100 steered
+  fingers on a gate that follows the loop's level with a time constant near
+  0.1 ms. A step of the tank's loss or of the supply after that is taken up
+  within about 0.1 ms, not within the 100 ns of start-up.
 - EN may be driven at any time; the IP oscillates within 200 ns of its
   rising edge. While EN is low the supply current is 99.2 uA at tt.
 - VCTRL: the synthesiser sees K_VCO of 26 to 144 MHz/V over every code and corner in the model, 67 to 143 MHz/V at code 0 and 36 to 78 MHz/V at code 15 at tt over 0.2 to 1.6 V (see
   K_VCO). The varactor's gate levels do not follow the supply, so pushing
-  at 2.44 GHz is 1.2 (Q 6) and 0.24 (Q 8) MHz/V at tt. VCTRL may sit anywhere from 0 V
+  at 2.44 GHz is 0.6 MHz/V at Q 6 and below the reading's resolution at Q 8, at tt. VCTRL may sit anywhere from 0 V
   to VDD without overstressing the varactors.
 - Band search: after any band code change, including code 0 to 15 and back,
   every bias node of the tuning network is within 5 mV of its settled
@@ -393,4 +437,8 @@ What was not verified, and what is not met
 - The model's K_VCO departs from the transistors' sweep by up to 24.6% at
   the control's upper end at tt, against the 20% its cross-check allows.
 - The tail, the loop and the buffer are not drawn.
-- The phase-noise stretch target of -115 dBc/Hz is missed by the estimate.
+- The phase-noise stretch target of -115 dBc/Hz is missed by the estimate
+  at Q 6.
+- After the hold the loop's slow path, the follower, settles over about
+  0.1 ms; no run lasts that long, so its settling and its response to
+  temperature and leakage are shown by the AC run of the held loop alone.

@@ -603,8 +603,11 @@ start-up overshoot at tt from 0.3 to 3.1% through the switch's pole, and
 the hold capacitor is 2 pF. The model's estimate now takes the tail's
 noise with the loop in it (VSTEER free, the hold in place) through the
 whole circuit's response to a tail step after the hold, and the row
-phase_noise_tail_loop holds that term alone. The runs of the first
-revision were decks of this change's own model against the old tail.
+phase_noise_tail_loop holds that term alone. The figures of the previous
+revision above come from decks written for the purpose (``.noise`` with the
+balanced OTA, and the step with and without it); the model as changed, run
+against the previous revision's tail with its step at 0.4 us, read
+-96.1 dBc/Hz at tt, Q 6, and now reads -113.9 (``model`` bench).
 
 Design failures met in the model and its tests
 ==============================================

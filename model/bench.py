@@ -378,8 +378,10 @@ class FixedPart:
         # the loop once held: the ota's input to the tail's current from the same deck, closed through the
         # tank and detector as half of a current-limited tank's 4 R / pi
         response = sorted(records["loop_response"])
-        self.hold_margin = tank.loop_margin([row[0] for row in response], [complex(row[1], row[2]) for row in response],
-                                            2 * resistance / math.pi)
+        self.loop_frequencies = [row[0] for row in response]
+        self.loop_response = [complex(row[1], row[2]) for row in response]
+        self.loop_gain = 2 * resistance / math.pi
+        self.hold_margin = tank.loop_margin(self.loop_frequencies, self.loop_response, self.loop_gain)
 
         # core, loop and buffer at that current, driven by the swing, so that the core's devices count as
         # they conduct over the cycle
@@ -388,6 +390,16 @@ class FixedPart:
             "@SETTLE_END@": f"{SETTLE + SWING_CYCLES / CARRIER:.6g}", "@SETTLE@": SETTLE, "@PEAK@": f"{self.peak:.6g}"})
         run_deck(corner.folder, "fixed_swing", body, extra=FIXED_BLOCK)
         self.capacitance = swing_capacitance(corner.folder / f"swing_{self.current:.6g}.txt", CARRIER)
+
+    def held_loop(self, frequency):
+        """The held loop's gain at a frequency, from the ac run and the tank's estimate."""
+        logs = tank.np.log10(self.loop_frequencies)
+        point = math.log10(frequency)
+        if not logs[0] <= point <= logs[-1]:
+            raise BenchError(f"{frequency:g} Hz lies outside the loop's ac run")
+        response = complex(tank.np.interp(point, logs, [h.real for h in self.loop_response]),
+                           tank.np.interp(point, logs, [h.imag for h in self.loop_response]))
+        return -self.loop_gain * response
 
 
 class Oscillator:
@@ -446,7 +458,7 @@ def modulation(corner, oscillator, code, control):
     return response
 
 
-def tail_response(corner):
+def tail_response(corner, fixed):
     """The frequency's response to a step of current drawn out of the tail, from the whole circuit at the
     2.44 GHz point after the hold, against a run without the step; its transfer at each offset."""
     values = {"@QCOIL@": f"{corner.qcoil:g}", "@CARRIER@": (ROOT / "benches" / "carrier.spice").read_text(),
@@ -473,13 +485,13 @@ def tail_response(corner):
     response = (stepped[:cycles] - base[:cycles])[after] / RESPONSE_STEP
     window = times[:cycles][after] - RESPONSE_AT
 
-    # an offset whose period exceeds four windows takes the response at the window's end, which the trim
-    # loop has not yet pulled down, so that term errs high
-    ending = float(tank.np.mean(response[window >= 0.9 * window[-1]]))
-    transfer = {offset: abs(tank.step_transfer(window, response, offset)) if offset * RESPONSE_WINDOW >= 0.25 else abs(ending)
-                for offset in OFFSETS}
-    print(f"model: tail step response {response[:3].mean() * 1e-3 / 1e6:.2f} MHz/mA at once, "
-          f"{transfer[OFFSET] * 1e-3 / 1e6:.2f} at {OFFSET / 1e6:g} MHz, {ending * 1e-3 / 1e6:.2f} at the window's end")
+    # an offset whose period exceeds four windows lies beyond the run; there the response is the plateau
+    # before the trim acts over one plus the held loop's gain from its ac run
+    plateau = float(tank.np.mean(response[(window > 5e-9) & (window < 100e-9)]))
+    transfer = {offset: abs(tank.step_transfer(window, response, offset)) if offset * RESPONSE_WINDOW >= 0.25
+                else abs(plateau / (1 + fixed.held_loop(offset))) for offset in OFFSETS}
+    print(f"model: tail step response {plateau * 1e-3 / 1e6:.2f} MHz/mA from 5 to 100 ns, "
+          + ", ".join(f"{transfer[offset] * 1e-3 / 1e6:.3g} at {offset:g} Hz" for offset in OFFSETS))
     return transfer
 
 
@@ -615,7 +627,7 @@ def main(arguments):
     response = modulation(corner, oscillator, code, control)
     spectrum = None
     if corner.name == NOISE_CORNER:
-        spectrum, tail_loop = phase_noise(corner, oscillator, code, control, tail_response(corner))
+        spectrum, tail_loop = phase_noise(corner, oscillator, code, control, tail_response(corner, fixed))
     else:
         print(f"model: phase noise is estimated at {NOISE_CORNER} alone")
     write_curves(corner.folder, oscillator, response, spectrum)

@@ -443,3 +443,17 @@ def test_loop_margin_picks_the_worst_edge_in_either_case():
 def test_loop_margin_refuses_garbled_input(frequencies, response, gain):
     with pytest.raises(ValueError):
         tank.loop_margin(frequencies, response, gain)
+
+
+def test_held_loop_interpolates_the_ac_run_and_refuses_beyond_it():
+    # a loop response of -1e4/(j f) closed through 100 ohm: at 1 kHz its gain is 1000 at -90 degrees
+    part = bench.FixedPart.__new__(bench.FixedPart)
+    part.loop_frequencies = list(np.logspace(1, 7, 61))
+    part.loop_response = [-1e4 / (1j * f) for f in part.loop_frequencies]
+    part.loop_gain = 100.0
+    gain = part.held_loop(1e3)
+    assert abs(gain) == pytest.approx(1000, rel=1e-6)
+    assert math.degrees(math.atan2(gain.imag, gain.real)) == pytest.approx(-90, abs=1e-6)
+    assert abs(part.held_loop(1.5e3)) == pytest.approx(1e6 / 1.5e3, rel=0.05)
+    with pytest.raises(bench.BenchError):
+        part.held_loop(2e7)

@@ -13,7 +13,10 @@ and a V_BE plus delta-V_BE set point) steers part of the tail. While EN is
 low the set point, the bias mirrors and the varactor bias stay on, a 10 uA
 trickle holds the core at its resting levels, and the loop's output is
 preset; for about 15 ns after enable the preset holds, then the loop trims
-the tail. A CML buffer drives the divider's input. The coil is a planar
+the tail. About 0.8 us after enable 98 of the steered tail's 100 fingers
+are held on a gate that a slow follower keeps on the loop's level (time
+constant near 0.1 ms), so that at 1 MHz the loop's own noise reaches the
+tail through two fingers. A CML buffer drives the divider's input. The coil is a planar
 spiral outside the drawn core, modelled as a pi network. The core and the
 tuning network are drawn and extracted.
 
@@ -47,7 +50,7 @@ would not share among its fingers. At tt, Q 6 the merged netlist reads
 `freq` within 0.006% and the start-up amplitude within 0.01% of Magic's
 netlist, in about half the time (`doc/ci_budget.rst`). The core's and the
 tuning network's own configurations keep Magic's netlist. Every figure below is from one whole
-`make signoff` of this revision (d6318db), run by `.ci/run` on a clean
+`make signoff` of this revision (d10c12a), run by `.ci/run` on a clean
 clone on 8 cores; the schematic runs of the first release's table were not
 redone for this one. The worst case is over tt, ss_cold (ss, 1.62 V, -40 C, passives
 high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
@@ -56,19 +59,19 @@ high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
 |---|---|---|---|---|
 | f_low | at most 2.35 GHz | 2.260 GHz, ff_hot, Q 8 | extracted | met |
 | f_high | at least 2.55 GHz | 2.677 GHz, ss_cold, Q 6 | extracted | met |
-| amplitude | 0.64 to 0.96 V | 0.747 to 0.814 V | extracted | met |
-| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | 0.758 to 0.789 V | extracted | met |
-| startup_time | at most 200 ns | 91.8 ns, ss_cold, Q 6 | extracted | met |
-| startup_overshoot | at most 15% | 0.48%, ss_cold, Q 6 | extracted | met |
-| power | at most 20 mW | 9.32 mW, tt, Q 6 | extracted | met |
+| amplitude | 0.64 to 0.96 V | 0.751 to 0.817 V | extracted | met |
+| amplitude_mismatch (6 samples at tt) | 0.64 to 0.96 V | 0.760 to 0.809 V | extracted | met |
+| startup_time | at most 200 ns | 80.7 ns, ss_cold, Q 6 | extracted | met |
+| startup_overshoot | at most 15% | 0.32%, ss_cold, Q 6 | extracted | met |
+| power | at most 20 mW | 9.40 mW, tt, Q 6 | extracted | met |
 | function_typical | 2.35 to 2.55 GHz | 2.376 to 2.389 GHz | extracted | met |
-| function | at least 0.3 V | 0.497 V, ss_cold, Q 8 | extracted | met |
+| function | at least 0.3 V | 0.499 V, ss_cold, Q 8 | extracted | met |
 | alc_stability | at most 15% | 0% | extracted | met |
-| pushing (stretch, at 2.44 GHz) | at most 40 MHz/V | 1.19 MHz/V, Q 6 (2439.8 MHz; 0.24 MHz/V at Q 8, 2441.4 MHz) | extracted | met |
+| pushing (stretch, at 2.44 GHz) | at most 40 MHz/V | 0.60 MHz/V, Q 6 (2439.7 MHz; at Q 8, 2441.3 MHz, both supplies read the same frequency within the reading's resolution) | extracted | met |
 | code_overlap | at least 20% | 237%, ss_cold, Q 8 | model | met |
-| phase_noise (tt) | at most -108 dBc/Hz | -112.6 dBc/Hz, Q 6 | model, estimate | met |
-| phase_noise_stretch (tt) | at most -115 dBc/Hz | -112.6 dBc/Hz, Q 6 | model, estimate | missed, stretch |
-| model_agreement | at most 1% | 0.74%, tt, Q 6 | model against extracted | met |
+| phase_noise (tt) | at most -108 dBc/Hz | -113.9 dBc/Hz, Q 6 (-115.1 at Q 8) | model, estimate | met |
+| phase_noise_stretch (tt) | at most -115 dBc/Hz | -113.9 dBc/Hz, Q 6 | model, estimate | missed, stretch |
+| model_agreement | at most 1% | 0.75%, tt, Q 6 | model against extracted | met |
 | logic_bench, logic_reset | 0 and 0 | 0 and 0 | Icarus | met |
 | flow_drc | 0 | 0 | OpenROAD | met |
 | flow_setup, flow_hold | at least 0 ns | 13.34 ns (ss, 1.60 V, -40 C), 0.104 ns (ff, 1.95 V, -40 C) | OpenSTA | met |
@@ -80,6 +83,8 @@ tune_swing, band_switch) run its extracted netlist, each merged.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
+| phase_noise_tail_loop (model, tt, the tail's and the loop's term alone) | at most -111 dBc/Hz | -118.2 dBc/Hz, Q 6 (-118.7 at Q 8) | met |
+| hold_loop_margin (model, the loop after the hold) | at least 45 deg | 56.1 deg, ss_cold, Q 8 | met |
 | kvco_ratio (model, codes 0 and 15, VCTRL 0.2 to 1.6 V) | at most 3 | 3.08, ff_hot, Q 8 (2.16 at tt, 2.60 at ss_cold) | missed, pending |
 | bus_inductance (model, from the drawn geometry) | at most 40 pH | 35.9 pH | met |
 | tap_error (schematic) | within 30 mV of tt | 7.4 mV, ff_hot | met |
@@ -90,12 +95,12 @@ tune_swing, band_switch) run its extracted netlist, each merged.
 | tuning_range_low, tuning_range_high | at least 1.2 code steps | 3.49 and 3.48, ss_cold | met |
 | varactor_range | at least 1.6 LSB | 3.65 LSB, ss_cold | met |
 | tune_q | at least 30 | 70.8, ss_cold | met |
-| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.021%, ss_cold, Q 6 | met |
-| stress_swing (freq's two cases) | at most 1.95 V | 1.791 V, ff_hot, Q 6 | met |
-| stress_static | at most 1.0 of the supply | 0.966, ff_hot, Q 6 | met |
+| frequency_settling (250 ns against 1 us) | at most 0.1% | 0.023%, ss_cold, Q 6 | met |
+| stress_swing (freq's two cases) | at most 1.95 V | 1.800 V, ff_hot, Q 6 | met |
+| stress_static | at most 1.0 of the supply | 0.965, ff_hot, Q 8 | met |
 | standby_current (tt) | at most 100 uA | 99.2 uA | met |
 | logic_reset_code, logic_load_code (top) | 8, then 7 | 8, then 7 at every corner | met |
-| logic_load_step (top, read 400 ns after the load) | 0.5 to 2.5% | 1.19 to 1.39% | met |
+| logic_load_step (top, read 400 ns after the load) | 0.5 to 2.5% | 1.19 to 1.35% | met |
 | detector_balance (schematic) | 0.72 to 0.88 V | 0.784 to 0.841 V | met |
 | detector_balance_mismatch (20 samples a corner) | mean +/- 3 sigma in 0.68 to 0.92 V | 0.742 to 0.866 V | met |
 | detector_deficit | within 30 mV | -28.2 mV, ss_cold | met |
@@ -104,8 +109,8 @@ tune_swing, band_switch) run its extracted netlist, each merged.
 | reference_settling (1 us supply ramp) | at most 4 us | 3.52 us, ff_hot | met |
 | reference_set_point | 0.25 to 0.35 V | 0.286 to 0.288 V | met |
 | alc_standby_current | at most 40 uA | 27.8 uA, ff_hot | met |
-| tail_headroom (with the extracted core) | at least 0.05 V | 0.180 V, ss_cold | met |
-| enable_current | 1.5 to 3.5 mA | 1.64 to 1.95 mA | met |
+| tail_headroom (with the extracted core) | at least 0.05 V | 0.177 V, ss_cold | met |
+| enable_current | 1.5 to 3.5 mA | 1.68 to 1.97 mA | met |
 | ibn_spread, tail_spread (1.62 to 1.98 V) | at most 3% | 0.97% and 1.47%, ss_cold | met |
 | coil_q | within 2% of qcoil | 0.00003% | met, coil model |
 
@@ -123,9 +128,9 @@ tt, 1.8 V, -40 C, passives low; ss, 1.62 V, -40 C, passives low; ff,
 
 | Row | Limit | Worst at the crossings |
 |---|---|---|
-| amplitude | 0.64 to 0.96 V | 0.715 to 0.795 V |
-| startup_time | at most 200 ns | 108.5 ns, ff_res_high_hot, Q 8 |
-| startup_overshoot | at most 15% | 9.36%, ff_res_low_cold, Q 8 |
+| amplitude | 0.64 to 0.96 V | 0.724 to 0.802 V |
+| startup_time | at most 200 ns | 106.5 ns, ff_res_high_hot, Q 6 |
+| startup_overshoot | at most 15% | 6.62%, ff_res_low_cold, Q 8 |
 | detector_balance | 0.72 to 0.88 V | 0.788 to 0.830 V |
 | reference_settling | at most 4 us | 3.70 us, tt_res_high_hot |
 | tap_error | within 30 mV of tt | 25.0 mV, ff_res_high_hot |
@@ -136,6 +141,17 @@ tt, 1.8 V, -40 C, passives low; ss, 1.62 V, -40 C, passives low; ff,
 | tune_q | at least 30 | 46.6, ff_res_high_hot |
 | varactor_range | at least 1.6 LSB | 3.05, ff_res_high_hot |
 | core_gm | at least 16.1 mS | 6.62 mS, ff_res_high_hot (missed, pending) |
+
+A third configuration, `signoff/slow_hot.toml`, holds the slowest start-up
+found outside the locked corners: ss, 1.62 V, 125 C with high passives,
+code 15 at 0.2 V, Q 6, on the extracted core and tuning network. There
+the tail is near its headroom and the swing still rises after 200 ns, so
+the run lasts 2.5 us and its final value is read over its last 20%, after
+the hold. In the same `make signoff` it reads t90 142.2 ns against
+200 ns, a settled swing of 0.731 V and 0.08% of overshoot. Before the hold
+was built, the same case ran to 0.739 V at 2 us and reached 90% of it at
+about 199 ns; the hold now stops the slow rise about 0.9 us after enable,
+and the follower carries the rest over about 0.1 ms, which no run covers.
 
 The core's negative conductance at 2.3 mA of tail is 6.3 to 9.7 mS, a
 start-up loop gain of 1.0 to 1.5 against the 155 ohm tank where the plan
@@ -199,8 +215,15 @@ K_VCO against modulation frequency from an AC run of the tuning network
 through each group's gate feed. Phase noise is an estimate from `.noise`
 of each block at its bias point, the varactor taps' and feeds' noise
 through each group's K_VCO included, and `doc/datasheet.rst` lists its
-terms. The bench holds the model against two whole-circuit transients of
-its own, code 15 at 0.2 V and code 0 at 1.6 V.
+terms. The tail's noise near the carrier is taken with the loop's own
+devices in it (VSTEER free at the offset, the OTA balanced at its
+operating point by a source in series with the detector) and turned into
+frequency noise by the whole circuit's own response: two transients at
+tt, with and without a 250 uA step drawn out of the tail 1 us after
+enable, once the hold is in place (row `phase_noise_tail_loop` holds that
+term alone). The same deck's AC run gives the held loop's phase margin
+(row `hold_loop_margin`). The bench holds the model against two
+whole-circuit transients of its own, code 15 at 0.2 V and code 0 at 1.6 V.
 
 `vco_ctrl` (`rtl/vco_ctrl.sv`) is one 4-bit register, loaded on `load` at
 the rising edge of `clk`, reset to code 8 by `reset_n`. Two Icarus benches
@@ -216,7 +239,7 @@ top varactor group left out of the drawn tuning network, caught by the
 model's K_VCO ratio at tt, Q 6, through `tests/faults/model_kvco.sh`).
 
 The model holds the transistors' frequency at the band's ends within
-0.74% (tt, Q 6). Against the transistors' settled sweep (`make sweep`,
+0.75% (tt, Q 6). Against the transistors' settled sweep (`make sweep`,
 `doc/sweep.rst`) it agrees on each band's ends and range, but its K_VCO
 peaks sit about 0.05 V lower in control, so at the steps nearest the
 control's ends the two differ by up to 24.6% at tt, against the 20% the
@@ -229,6 +252,7 @@ cross-check allows (listed in `signoff/pending`).
 | `make` | the whole circuit (`top` bench) at tt, Q 6 and 8, printing frequency and divider swing; it builds the layouts and the control logic's netlist first |
 | `make test` | the unit tests of the measurements, then the whole `signoff run` of each configuration, side by side, with their timing and a table of cpu time by bench |
 | `make BENCH` | one bench at tt, for example `make startup` or `make band_switch`, after building what it needs |
+| `make startup-settled` | the start-up at ss, 1.62 V, 125 C with high passives, code 15 at 0.2 V, Q 6, read against the swing settled at 2.5 us (`signoff/slow_hot.toml`) |
 | `make coil-netlist` | types `spice/coil.spice` out from `model/coil_netlist.py` |
 | `make layout` | draws the core and the tuning network into `build/gds/` |
 | `make merged` | extracts them through their own configurations and merges their parallel fingers into `build/merged/`, the netlists that the whole circuit's benches simulate |
@@ -293,7 +317,8 @@ Each saving was measured on one bench at tt and is recorded in
 |---|---|
 | startup | 250 ns from enable, two cases, final value over the last 20% |
 | top | 1.425 us from enable; 50 cycles read from 251 ns and from 975 ns, code 7 loaded at 1 us and 40 cycles read from 1.4 us |
-| model | the tuning network's AC over 16 codes and 29 controls, each varactor group's tap swept over 19 levels at each of those controls, the fixed part driven for 64 ns at three currents, then code 15 at 0.2 V and code 0 at 1.6 V from enable for 262 ns, 20 cycles read from 251 ns |
+| model | the tuning network's AC over 16 codes and 29 controls, each varactor group's tap swept over 19 levels at each of those controls, the fixed part driven for 64 ns, then code 15 at 0.2 V and code 0 at 1.6 V from enable for 262 ns, 20 cycles read from 251 ns; at tt also two runs of 1.5 us side by side at the 2.44 GHz point (16 ps), one with a 250 uA tail step at 1 us, every cycle read over the 500 ns after it |
+| startup_settled | 2.5 us from enable at ss, 1.62 V, 125 C, code 15 at 0.2 V, Q 6, final value over the last 20% |
 | power | 200 ns |
 | freq | 282 ns a case, 50 cycles read from 251 ns, two cases (code 15 at 0.2 V, code 0 at 1.6 V) |
 | alc_step | 650 ns, the loss switched in at 250 ns and out at 450 ns |
