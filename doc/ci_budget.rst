@@ -438,3 +438,31 @@ Notes on the figures that moved by more than their noise:
    whose devices' corner threshold shift at ss is about 2.5 mV smaller
    than their fingers' (above). Run on 234cab6 here it reads 0.1768 V at
    ss_cold; now 0.1800 V.
+
+The held tail's runs
+--------------------
+
+Holding the steered tail after start-up added two kinds of run. The model
+at tt runs two whole-circuit transients of 1.5 us side by side at each
+coil Q, with and without a step of tail current, for its phase-noise term,
+and ``signoff/slow_hot.toml`` runs one start-up of 2.5 us at ss, 1.62 V,
+125 C. The model no longer drives the fixed part at three currents, and it
+runs its noise decks at tt alone. The tail itself costs little: ``top`` at
+tt, Q 6, run alone on the machine of the ``.ci/run`` below, took 294.6 s of
+cpu on the previous revision's tail and 308.8 s on the held tail (4.8%
+more).
+
+The ``.ci/run`` of 342b437 on a clean clone, 8 cores, took 30.3 minutes
+and 179 CPU-minutes (10573 s user, 168 s system); one of d10c12a, with the
+same circuits and figures and the held tail's model before its low offsets
+were mended, took 34.6 and 205 on the same machine, so two runs of the
+same work differ by about 13% there. In the first, the five configurations ran side
+by side in 1791 s: ``signoff/vco.toml`` 8959 s of cpu with its longest run
+403 s (``top``, tt, Q 6), ``signoff/crossings.toml`` 1210 s,
+``signoff/slow_hot.toml`` 360 s (its one run 554 s of wall time beside the
+others) and the core's and the tuning network's own configurations 11 and
+36 s. By bench the model took 2676 s (1413 s in the run of d6318db above),
+of which the two pairs of response runs at tt are about 1160 s, ``top``
+1988 s (1578), ``startup`` 1291 s with 717 s more at the crossings (1193
+and 612), ``freq`` 760 s (656) and ``alc_step`` 620 s (486). The miss of the
+120 CPU-minutes and 20 minutes stays listed in ``signoff/pending``.

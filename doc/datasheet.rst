@@ -101,7 +101,7 @@ reset_n rises.
 Electrical characteristics
 --------------------------
 
-Figures from the ``make signoff`` of this revision (d10c12a), run by
+Figures from the ``make signoff`` of this revision (342b437), run by
 ``.ci/run`` on a clean clone (extracted core and tuning network, their
 parallel fingers merged), unless the source says otherwise.
 

@@ -50,7 +50,7 @@ would not share among its fingers. At tt, Q 6 the merged netlist reads
 `freq` within 0.006% and the start-up amplitude within 0.01% of Magic's
 netlist, in about half the time (`doc/ci_budget.rst`). The core's and the
 tuning network's own configurations keep Magic's netlist. Every figure below is from one whole
-`make signoff` of this revision (d10c12a), run by `.ci/run` on a clean
+`make signoff` of this revision (342b437), run by `.ci/run` on a clean
 clone on 8 cores; the schematic runs of the first release's table were not
 redone for this one. The worst case is over tt, ss_cold (ss, 1.62 V, -40 C, passives
 high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
@@ -328,16 +328,18 @@ Each saving was measured on one bench at tt and is recorded in
 | detector | an operating point and two driven swings of 210 cycles |
 
 The `make test` of this revision, run by `.ci/run` on a clean clone on 8
-cores, took 21.6 minutes and 129 CPU-minutes. The four configurations ran
-side by side in 1263 s: `signoff/vco.toml` took 6479 s of cpu time, with its
-longest single run 283 s (`top`, tt, Q 6), `signoff/crossings.toml` 1064 s,
-and the core's and the tuning network's own configurations 12 and 37 s. The
-table of cpu time by bench in the same log puts `top` (1578 s), the model
-(1413 s) and `startup` (1193 s, with 612 s more at the crossings) first. This
-is half of the previous revision's 264 CPU-minutes and 43 minutes (a second
-`.ci/run`, of 2089d61, took 138 CPU-minutes and 22.8 minutes with the same
-figures), but over
-the 120 CPU-minutes and 20 minutes CI aims at, which is listed in
+cores, took 30.3 minutes and 179 CPU-minutes. The five configurations ran
+side by side in 1791 s: `signoff/vco.toml` took 8959 s of cpu time, with its
+longest single run 403 s (`top`, tt, Q 6), `signoff/crossings.toml` 1210 s,
+`signoff/slow_hot.toml` 360 s, and the core's and the tuning network's own
+configurations 11 and 36 s. The table of cpu time by bench in the same log
+puts the model (2676 s, with the whole-circuit response runs of its
+phase-noise term), `top` (1988 s) and `startup` (1291 s, with 717 s more at
+the crossings) first. The previous revision took 129 and 138 CPU-minutes in
+two runs; the held tail's runs add about 25 CPU-minutes
+(`doc/ci_budget.rst`), and a run of d10c12a on the same machine, with the
+same figures, took 205. This is over the 120 CPU-minutes and 20 minutes CI
+aims at, which is listed in
 `signoff/pending`. `make test` prints these figures for each
 configuration. `signoff/blocks.toml` holds the undrawn blocks and the
 benches that the whole circuit and the crossings share.
