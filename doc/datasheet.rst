@@ -284,9 +284,11 @@ diode. The loop settles within 80.7 ns of enable at the slowest corner
 
 A timer in the tail then opens a switch between the diode and the gate of
 98 of the 100 fingers: 0.78 to 0.82 us after enable at tt, ss_cold and
-ff_hot (whole circuit, extracted), and between 0.56 and 1.05 us over five
-processes, 1.62 and 1.98 V, -40 and 125 C and both passive corners (the tail
-alone, schematic). From then on the OTA reaches the tail directly through
+ff_hot, code 8 at 0.9 V, Q 6 (whole circuit, extracted core and tuning
+network, runs outside CI of an earlier cut of this tail with the same
+timer), and between 0.56 and 1.05 us over five processes, 1.62 and 1.98 V,
+-40 and 125 C and both passive corners (the tail alone, schematic, runs
+outside CI). No row reads the hold's time. From then on the OTA reaches the tail directly through
 two fingers, while a follower of about 3 nA carries the diode's level to the
 held gate with a time constant near 0.1 ms, so that temperature and the
 switch's junction leakage are still followed. The held loop's gain at 1 MHz

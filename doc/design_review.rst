@@ -635,7 +635,8 @@ and blocks.
        and ff_hot, so the loss steps are read in the fast loop. After the
        hold a loss step is corrected by the trim fingers at once and
        through the follower within about 0.1 ms.
-     - alc_stability; hold_loop_margin.
+     - alc_stability and hold_loop_margin; the hold's time only from runs
+       outside CI (``doc/datasheet.rst``), which no row reads.
    * - H6
      - pfet_01v8_lvt has no model at a length of 0.15 um.
      - minor
