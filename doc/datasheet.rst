@@ -90,7 +90,8 @@ tail until the detector matches its replica plus the set point. The band
 code selects binary-weighted MIM units, and VCTRL tunes three MIM-coupled
 groups of pfet varactors within the band (see Tuning plan). The varactors'
 gate levels come from the amplitude loop's reference, which stays on while
-EN is low, so they are settled at enable.
+EN is low, so they are settled at an enable that comes after the reference
+has settled. After power-up the taps settle more slowly than the set point.
 
 The register in ``vco_ctrl`` loads b_in when load is high at a rising edge
 of clk. b_in and load must come from clk's domain with the setup and hold
@@ -254,8 +255,9 @@ Over VCTRL 0.2 to 1.6 V at codes 0 and 15 the largest K_VCO is at most
 3.08 times the least (ff_hot, code 15; 2.16 at tt and 2.60 at ss_cold, the model's swing-averaged
 curves, at most 3 required by the project's row). At tt, Q 6, K_VCO runs
 from 67 to 143 MHz/V at code 0 and from 36 to
-78 MHz/V at code 15; at the 2.44 GHz point it is
-87 (Q 6) MHz/V.
+78 MHz/V at code 15; at the 2.44 GHz point (code 7, 1.2 V on the transistors' sweep) K_VCO is
+98 MHz/V; the model, which puts 2.44 GHz at 0.99 V, gives 87 MHz/V there
+(Q 6).
 
 .. image:: plots/kvco.png
 
@@ -279,8 +281,14 @@ The set point is a V_BE plus delta-V_BE term built from like res_high_po
 resistors, so that its fall with temperature cancels the rise of the
 detector's rectification deficit. A five-transistor OTA drives VSTEER,
 which steers 100 fingers of the tail mirror through a transconductor and a
-diode. The loop settles within 80.7 ns of enable at the slowest corner
-(ss_cold, Q 6) with an overshoot of at most 0.32% (ss_cold, Q 6).
+diode. The loop settles within 80.7 ns of enable at the slowest of tt,
+ss_cold and ff_hot (ss_cold, Q 6) with an overshoot of at most 0.32%
+(ss_cold, Q 6); at ss, 1.62 V and 125 C the swing rises and settles more
+slowly. There, with passives high, code 15 at 0.2 V and Q 6, it reaches
+90% of its settled value 142.2 ns after enable and still rises until the
+hold, about 0.9 us after enable (row startup_time of
+``signoff/slow_hot.toml`` and the waveform of that run, extracted core and
+tuning network).
 
 A timer in the tail then opens a switch between the diode and the gate of
 98 of the 100 fingers: 0.78 to 0.82 us after enable at tt, ss_cold and
@@ -411,8 +419,10 @@ Integration notes
   fingers on a gate that follows the loop's level with a time constant near
   0.1 ms. A step of the tank's loss or of the supply after that is taken up
   within about 0.1 ms, not within the 100 ns of start-up.
-- EN may be driven at any time; the IP oscillates within 200 ns of its
-  rising edge. While EN is low the supply current is 99.2 uA at tt.
+- After power-up, EN must stay low until the reference has settled (the
+  set point within 1% by reference_settling, 3.52 us from the start of a
+  1 us supply ramp; 3.70 us at the crossings, schematic). An enable that follows the supply ramp fails the
+  start-up rows. While EN is low the supply current is 99.2 uA at tt.
 - VCTRL: the synthesiser sees K_VCO of 26 to 144 MHz/V over every code and corner in the model, 67 to 143 MHz/V at code 0 and 36 to 78 MHz/V at code 15 at tt over 0.2 to 1.6 V (see
   K_VCO). The varactor's gate levels do not follow the supply, so pushing
   at 2.44 GHz is 0.6 MHz/V at Q 6 and below the reading's resolution at Q 8, at tt. VCTRL may sit anywhere from 0 V

@@ -106,7 +106,7 @@ tune_swing, band_switch) run its extracted netlist, each merged.
 | detector_deficit | within 30 mV | -28.2 mV, ss_cold | met |
 | detector_sinks | at least 0.1 V | 0.272 V, ss_cold | met |
 | reference_phase_margin | at least 45 deg | 77.9 deg, ss_cold | met |
-| reference_settling (1 us supply ramp) | at most 4 us | 3.52 us, ff_hot | met |
+| reference_settling (set point within 1%, 1 us supply ramp) | at most 4 us | 3.52 us, ff_hot | met |
 | reference_set_point | 0.25 to 0.35 V | 0.286 to 0.288 V | met |
 | alc_standby_current | at most 40 uA | 27.8 uA, ff_hot | met |
 | tail_headroom (with the extracted core) | at least 0.05 V | 0.177 V, ss_cold | met |
