@@ -47,11 +47,15 @@ def read_wrdata(path, column=None):
     return time, data[:, 1 + (vectors.index(column) if column else 0)]
 
 
-def cycle_envelope(time, value, minimum_cycles=4):
+def rising_crossings(time, value, minimum_cycles):
+    """The rising zero crossings of a run, interpolated, and the samples just before them."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not np.isfinite(value).all():
+        raise ValueError("time and value must be one finite run")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise")
 
-    # rising zero crossings
     rising = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
     step = time[rising + 1] - time[rising]
     crossings = time[rising] - value[rising] * step / (value[rising + 1] - value[rising])
@@ -67,6 +71,18 @@ def cycle_envelope(time, value, minimum_cycles=4):
         rising, crossings = rising[kept], crossings[kept]
     if len(crossings) - 1 < minimum_cycles:
         raise ValueError(f"{max(len(crossings) - 1, 0)} full cycles found, fewer than {minimum_cycles}")
+    return rising, crossings
+
+
+def cycle_frequencies(time, value, minimum_cycles=20):
+    """Each whole cycle's frequency, at its midpoint."""
+    _, crossings = rising_crossings(time, value, minimum_cycles)
+    return 0.5 * (crossings[1:] + crossings[:-1]), 1 / np.diff(crossings)
+
+
+def cycle_envelope(time, value, minimum_cycles=4):
+    value = np.asarray(value, dtype=float)
+    rising, crossings = rising_crossings(time, value, minimum_cycles)
 
     # half the swing within each cycle
     starts = rising + 1

@@ -11,6 +11,8 @@ from scipy.optimize import brentq
 import tank
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import envelope  # noqa: E402
 DECKS = ROOT / "model" / "decks"
 BIAS = [DECKS / "bias_block.spice"]
 TAPS = [ROOT / "benches" / "taps.spice"] + BIAS
@@ -475,10 +477,7 @@ def tail_response(corner, fixed):
         held = read_records(corner.folder / f"{name}.txt", {"held": 1})["held"][0][0]
         if held > 0.1 * corner.supply:
             raise BenchError(f"{name}: the hold had not come by the step ({held:.3g} V on its track line)")
-        data = tank.np.loadtxt(corner.folder / f"{name}_run.txt", skiprows=1, ndmin=2)
-        if data.shape[1] != 2:
-            raise BenchError(f"{name}_run.txt does not hold time and voltage")
-        runs.append(tank.cycle_frequencies(data[:, 0], data[:, 1]))
+        runs.append(envelope.cycle_frequencies(*envelope.read_wrdata(corner.folder / f"{name}_run.txt")))
     (times, base), (_, stepped) = runs
     cycles = min(len(base), len(stepped))
     after = times[:cycles] > RESPONSE_AT
@@ -487,7 +486,10 @@ def tail_response(corner, fixed):
 
     # an offset whose period exceeds four windows lies beyond the run; there the response is the plateau
     # before the trim acts over one plus the held loop's gain from its ac run
-    plateau = float(tank.np.mean(response[(window > 5e-9) & (window < 100e-9)]))
+    early = response[(window > 5e-9) & (window < 100e-9)]
+    if len(early) < 20:
+        raise BenchError(f"{len(early)} cycles of the step response from 5 to 100 ns, fewer than 20")
+    plateau = float(tank.np.mean(early))
     transfer = {offset: abs(tank.step_transfer(window, response, offset)) if offset * RESPONSE_WINDOW >= 0.25
                 else abs(plateau / (1 + fixed.held_loop(offset))) for offset in OFFSETS}
     print(f"model: tail step response {plateau * 1e-3 / 1e6:.2f} MHz/mA from 5 to 100 ns, "

@@ -178,21 +178,6 @@ def fundamental_capacitance(time, voltage, current, frequency):
     return float(admittance.imag / omega)
 
 
-def cycle_frequencies(time, voltage, least_cycles=20):
-    """Each whole cycle's frequency, from the rising zero crossings of a differential voltage, at its midpoint."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or not np.isfinite(voltage).all():
-        raise ValueError("time and voltage must be one finite run")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must rise")
-    rising = np.flatnonzero((voltage[:-1] < 0) & (voltage[1:] >= 0))
-    crossings = time[rising] - voltage[rising] * (time[rising + 1] - time[rising]) / (voltage[rising + 1] - voltage[rising])
-    if len(crossings) - 1 < least_cycles:
-        raise ValueError(f"{max(len(crossings) - 1, 0)} whole cycles, fewer than {least_cycles}")
-    return 0.5 * (crossings[1:] + crossings[:-1]), 1 / np.diff(crossings)
-
-
 def step_transfer(times, response, frequency, settled_fraction=0.1):
     """Transfer at a frequency from a response to a unit step at time 0, sampled after it.
 
@@ -233,4 +218,6 @@ def loop_margin(frequencies, response, gain, band=(0.5, 2.0)):
     if magnitude[0] <= 1 or magnitude[-1] >= 1:
         raise ValueError("the loop's gain does not cross unity within the frequencies given")
     near = (magnitude >= band[0]) & (magnitude <= band[1])
+    if not near.any():
+        raise ValueError("no frequency given puts the loop's gain within the band")
     return float(np.min(180 + np.degrees(np.angle(loop[near]))))

@@ -230,3 +230,32 @@ def test_bad_arguments(tmp_path):
                       ("startup", path, "--t-start", "late")]:
         result, figures = run(*arguments)
         assert (result.returncode, result.stdout) == (1, "")
+
+
+def test_cycle_frequencies_of_a_sine():
+    time = np.arange(0, 200e-9, 2e-12)
+    times, frequencies = envelope.cycle_frequencies(time, 0.4 * np.sin(2 * np.pi * 2.44e9 * time + 0.3))
+    assert frequencies == pytest.approx(2.44e9, rel=1e-5)
+    assert len(times) > 480
+
+
+def test_cycle_frequencies_refuses_a_short_or_garbled_run():
+    time = np.arange(0, 5e-9, 2e-12)
+    with pytest.raises(ValueError):
+        envelope.cycle_frequencies(time, np.sin(2 * np.pi * 2.44e9 * time))
+    time = np.arange(0, 50e-9, 2e-12)
+    voltage = np.sin(2 * np.pi * 2.44e9 * time)
+    with pytest.raises(ValueError):
+        envelope.cycle_frequencies(time[::-1], voltage)
+    voltage[100] = np.nan
+    with pytest.raises(ValueError):
+        envelope.cycle_frequencies(time, voltage)
+
+
+def test_cycle_frequencies_place_a_frequency_step_at_its_time():
+    # 2.40 GHz up to 100 ns, then 2.48 GHz: each cycle is read at its midpoint, on the side it lies on
+    time = np.arange(0, 200e-9, 1e-12)
+    phase = 2 * np.pi * np.where(time < 100e-9, 2.40e9 * time, 2.40e9 * 100e-9 + 2.48e9 * (time - 100e-9))
+    times, frequencies = envelope.cycle_frequencies(time, np.sin(phase + 0.3))
+    assert frequencies[times < 99e-9] == pytest.approx(2.40e9, rel=1e-4)
+    assert frequencies[times > 101e-9] == pytest.approx(2.48e9, rel=1e-4)

@@ -344,26 +344,6 @@ def first_order_transfer(frequency, start, end, constant):
     return end + (start - end) * jwt / (1 + jwt)
 
 
-def test_cycle_frequencies_of_a_sine():
-    time = np.arange(0, 200e-9, 2e-12)
-    times, frequencies = tank.cycle_frequencies(time, 0.4 * np.sin(2 * math.pi * 2.44e9 * time + 0.3))
-    assert frequencies == pytest.approx(2.44e9, rel=1e-5)
-    assert len(times) > 480
-
-
-def test_cycle_frequencies_refuses_a_short_or_garbled_run():
-    time = np.arange(0, 5e-9, 2e-12)
-    with pytest.raises(ValueError):
-        tank.cycle_frequencies(time, np.sin(2 * math.pi * 2.44e9 * time))
-    time = np.arange(0, 50e-9, 2e-12)
-    voltage = np.sin(2 * math.pi * 2.44e9 * time)
-    with pytest.raises(ValueError):
-        tank.cycle_frequencies(time[::-1], voltage)
-    voltage[100] = np.nan
-    with pytest.raises(ValueError):
-        tank.cycle_frequencies(time, voltage)
-
-
 def test_step_transfer_of_a_first_order_response():
     # 13 MHz/mA at once falling to 1 MHz/mA with 60 ns, read at 1 and 10 MHz within 2%
     times = np.arange(0.2e-9, 600e-9, 0.41e-9)
@@ -439,6 +419,8 @@ def test_loop_margin_picks_the_worst_edge_in_either_case():
     (np.logspace(1, 7, 50), -1e-9 / (1j * np.logspace(1, 7, 50)), 1.0),
     (np.logspace(1, 7, 50), -1e3 / (1j * np.logspace(1, 7, 50)), -1.0),
     (np.logspace(1, 7, 50), np.ones(49), 1.0),
+    # the gain steps from 10 to 0.1 between two points, so no point lies within 0.5 to 2
+    (np.array([1e3, 1e4, 1e5]), np.array([-100.0, -10.0, -0.1]) + 0j, 1.0),
 ])
 def test_loop_margin_refuses_garbled_input(frequencies, response, gain):
     with pytest.raises(ValueError):
