@@ -456,7 +456,9 @@ The ``.ci/run`` of 342b437 on a clean clone, 8 cores, took 30.3 minutes
 and 179 CPU-minutes (10573 s user, 168 s system); one of d10c12a, with the
 same circuits and figures and the held tail's model before its low offsets
 were mended, took 34.6 and 205 on the same machine, so two runs of the
-same work differ by about 13% there. In the first, the five configurations ran side
+same work differ by about 13% there. The ``.ci/run`` of c7ef669, which
+changes only the documents, took 34.4 minutes and 196 CPU-minutes with the
+same figures. In the first, the five configurations ran side
 by side in 1791 s: ``signoff/vco.toml`` 8959 s of cpu with its longest run
 403 s (``top``, tt, Q 6), ``signoff/crossings.toml`` 1210 s,
 ``signoff/slow_hot.toml`` 360 s (its one run 554 s of wall time beside the

@@ -102,9 +102,10 @@ reset_n rises.
 Electrical characteristics
 --------------------------
 
-Figures from the ``make signoff`` of this revision (342b437), run by
-``.ci/run`` on a clean clone (extracted core and tuning network, their
-parallel fingers merged), unless the source says otherwise.
+Figures from the ``make signoff`` of 342b437, run by ``.ci/run`` on a
+clean clone (extracted core and tuning network, their parallel fingers
+merged), unless the source says otherwise. The run of c7ef669, whose
+circuits, benches and model are the same, gave the same figures.
 
 .. list-table::
    :header-rows: 1

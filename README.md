@@ -50,8 +50,9 @@ would not share among its fingers. At tt, Q 6 the merged netlist reads
 `freq` within 0.006% and the start-up amplitude within 0.01% of Magic's
 netlist, in about half the time (`doc/ci_budget.rst`). The core's and the
 tuning network's own configurations keep Magic's netlist. Every figure below is from one whole
-`make signoff` of this revision (342b437), run by `.ci/run` on a clean
-clone on 8 cores; the schematic runs of the first release's table were not
+`make signoff` of 342b437, run by `.ci/run` on a clean clone on 8 cores
+(the `.ci/run` of c7ef669, whose circuits, benches and model are the same,
+gave the same figures in every configuration); the schematic runs of the first release's table were not
 redone for this one. The worst case is over tt, ss_cold (ss, 1.62 V, -40 C, passives
 high) and ff_hot (ff, 1.98 V, 125 C, passives low) and coil Q 6 and 8.
 
@@ -327,7 +328,7 @@ Each saving was measured on one bench at tt and is recorded in
 | push | 282 ns a case, 50 cycles read from 251 ns, at 1.75 and 1.85 V, at the code and control that put tt at 2.44 GHz (code 7, 1.2 V at Q 6 and 1.07 V at Q 8) |
 | detector | an operating point and two driven swings of 210 cycles |
 
-The `make test` of this revision, run by `.ci/run` on a clean clone on 8
+The `make test` of 342b437, run by `.ci/run` on a clean clone on 8
 cores, took 30.3 minutes and 179 CPU-minutes. The five configurations ran
 side by side in 1791 s: `signoff/vco.toml` took 8959 s of cpu time, with its
 longest single run 403 s (`top`, tt, Q 6), `signoff/crossings.toml` 1210 s,
@@ -338,7 +339,7 @@ phase-noise term), `top` (1988 s) and `startup` (1291 s, with 717 s more at
 the crossings) first. The previous revision took 129 and 138 CPU-minutes in
 two runs; the held tail's runs add about 25 CPU-minutes
 (`doc/ci_budget.rst`), and a run of d10c12a on the same machine, with the
-same figures, took 205. This is over the 120 CPU-minutes and 20 minutes CI
+same figures, took 205; that of c7ef669 took 34.4 minutes and 196 CPU-minutes. This is over the 120 CPU-minutes and 20 minutes CI
 aims at, which is listed in
 `signoff/pending`. `make test` prints these figures for each
 configuration. `signoff/blocks.toml` holds the undrawn blocks and the
