@@ -91,7 +91,9 @@ code selects binary-weighted MIM units, and VCTRL tunes three MIM-coupled
 groups of pfet varactors within the band (see Tuning plan). The varactors'
 gate levels come from the amplitude loop's reference, which stays on while
 EN is low, so they are settled at an enable that comes after the reference
-has settled. After power-up the taps settle more slowly than the set point.
+and the tail's bias have settled. After power-up the taps and the gate of
+the tail's fixed part, behind its bias filter, settle more slowly than the
+set point.
 
 The register in ``vco_ctrl`` loads b_in when load is high at a rising edge
 of clk. b_in and load must come from clk's domain with the setup and hold
@@ -343,9 +345,12 @@ noise, mostly the flicker noise of the OTA and of the set-point reference,
 leads the estimate (plot below), which a synthesiser's loop suppresses
 within its bandwidth. The core's devices
 are counted as they are at the balanced bias point, where they are
-noisiest, so the estimate errs high. At tt, Q 6, at the 2.44 GHz point,
-the terms alone give (the ``model`` bench, schematic tail, loop and tap
-string, extracted core and tuning network):
+noisiest, so that term errs high. Every term but the tail's response, the
+taps' term among them, is taken at the model's own 2.44 GHz point, code 7
+at 0.99 V at Q 6 (0.84 V at Q 8), and not at code 7 and 1.2 V, where the
+transistors' sweep puts 2.44 GHz (see K_VCO). At tt, Q 6, the terms alone give (the ``model``
+bench, schematic tail, loop and tap string, extracted core and tuning
+network):
 
 .. list-table::
    :header-rows: 1
@@ -379,9 +384,11 @@ string, extracted core and tuning network):
 
 The top varactor group's tap, through its large K_VCO, and the tail's and
 the loop's noise through the frequency's response to the tail current share
-the lead; at Q 8 the estimate is -115.1 dBc/Hz. The -108 dBc/Hz row is met
-with 5.9 dB to spare at Q 6; the -115 dBc/Hz stretch target is met at Q 8
-and missed by 1.1 dB at Q 6. Before the hold the same estimate read
+the lead; at Q 8 the estimate is -115.1 dBc/Hz. The estimate meets the
+-108 dBc/Hz row and misses the -115 dBc/Hz stretch row at Q 6. Because its
+taps' term is taken at the model's point rather than the transistors', it
+states no margin on the -108 dBc/Hz row and does not show the stretch row
+met at Q 8. Before the hold the same estimate read
 -96.1 dBc/Hz at tt, Q 6: the loop's gain was still about 3.6 at 1 MHz, so
 the set point's and the OTA's noise reached the swing in full.
 
@@ -418,21 +425,30 @@ Integration notes
 - IREF must be a cascoded 20 uA sink; the tail and the loop scale with it.
 - About 0.8 us after enable the amplitude loop holds 98 of its 100 steered
   fingers on a gate that follows the loop's level with a time constant near
-  0.1 ms. A step of the tank's loss or of the supply after that is taken up
-  within about 0.1 ms, not within the 100 ns of start-up.
-- After power-up, EN must stay low until the reference has settled (the
-  set point within 1% by reference_settling, 3.52 us from the start of a
-  1 us supply ramp; 3.70 us at the crossings, schematic). An enable that follows the supply ramp fails the
-  start-up rows. While EN is low the supply current is 99.2 uA at tt.
+  0.1 ms. After the hold a change of the band code, of the tank's loss or
+  of the supply moves the swing, and with it the frequency, until the
+  follower settles within about 0.1 ms, not within the 100 ns of start-up.
+- After power-up, EN must stay low until the reference and the tail's bias
+  have settled: the set point, which reference_settling times, and the
+  gate of the tail's fixed part behind its bias filter, which settles more
+  slowly and which no row times. No run of the project gives a wait after
+  power-up after which the start-up rows are met. An enable 3.52 us after
+  the start of a 1 us supply ramp, by when the set point is within 1% at
+  every locked corner, still overshoots beyond the start-up row's 15% at
+  tt, and an enable that follows the supply ramp fails the start-up rows.
+  The varactor taps, too, settle after the set point, and with them the
+  frequency. While EN is low the supply current is 99.2 uA at tt.
 - VCTRL: the synthesiser sees K_VCO of 26 to 144 MHz/V over every code and corner in the model, 67 to 143 MHz/V at code 0 and 36 to 78 MHz/V at code 15 at tt over 0.2 to 1.6 V (see
   K_VCO). The varactor's gate levels do not follow the supply, so pushing
   at 2.44 GHz is 0.6 MHz/V at Q 6 and below the reading's resolution at Q 8, at tt. VCTRL may sit anywhere from 0 V
   to VDD without overstressing the varactors.
-- Band search: after any band code change, including code 0 to 15 and back,
-  every bias node of the tuning network is within 5 mV of its settled
-  level 200 ns later (at most 3.2 mV on the extracted network at the locked corners and 4.6 mV on the schematic at the crossings, ``band_switch`` bench, the tuning
-  network alone with the loop block's taps), so a band search may count the
-  frequency from 200 ns after each step.
+- Band search: after any band code change, including code 0 to 15 and
+  back, every bias node of the tuning network is within 5 mV of its
+  settled level 200 ns later (at most 3.2 mV on the extracted
+  network at the locked corners and 4.6 mV on the schematic at the
+  crossings, ``band_switch`` bench, the tuning network alone with the loop
+  block's taps), so before the hold a band search may count the frequency
+  from 200 ns after each step. After the hold it may not (previous note).
 - The tuning network's buses add about 36 pH and 0.37 Ohm in series with
   its capacitance; every whole-circuit run carries them.
 - ``vco_ctrl`` times at a 20 ns clock with 13.3 ns of setup slack at
@@ -451,7 +467,8 @@ What was not verified, and what is not met
   the control's upper end at tt, against the 20% its cross-check allows.
 - The tail, the loop and the buffer are not drawn.
 - The phase-noise stretch target of -115 dBc/Hz is missed by the estimate
-  at Q 6.
+  at Q 6, and the estimate's taps' term is taken at the model's 2.44 GHz
+  point, not at the transistors' (Phase noise).
 - After the hold the loop's slow path, the follower, settles over about
   0.1 ms; no run lasts that long, so its settling and its response to
   temperature and leakage are shown by the AC run of the held loop alone.

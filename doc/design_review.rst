@@ -578,7 +578,7 @@ buffer, whose mirrors of up to 100 fingers Magic extracts finger by finger.
        22.8, half of the 264 before and still over the 120 and 20 aimed at; the miss is listed in
        ``signoff/pending`` (ci_time).
 
-Review of the held steered tail (H1 to H6)
+Review of the held steered tail (H1 to H7)
 ------------------------------------------
 
 The loop's own noise reached the tail and left the phase-noise estimate at
@@ -643,3 +643,10 @@ and blocks.
      - The switch's pfet is 16/0.35 um; its gates move slowly, so the
        channel charge returns to the diode's side.
      - frequency_settling.
+   * - H7
+     - Runs outside CI: enabling once the set point settles overshoots at
+       tt; band changes after the hold move the frequency; the taps' noise
+       is above the model's term.
+     - moderate
+     - Datasheet narrowed; circuit unchanged.
+     - no row.

@@ -215,8 +215,9 @@ out. The model prints the K_VCO ratio over 0.2 to 1.6 V at codes 0 and 15
 K_VCO against modulation frequency from an AC run of the tuning network
 through each group's gate feed. Phase noise is an estimate from `.noise`
 of each block at its bias point, the varactor taps' and feeds' noise
-through each group's K_VCO included, and `doc/datasheet.rst` lists its
-terms. The tail's noise near the carrier is taken with the loop's own
+through each group's K_VCO included, all but the tail's response at the
+model's own 2.44 GHz point (code 7 at 0.99 V at Q 6), and
+`doc/datasheet.rst` lists its terms. The tail's noise near the carrier is taken with the loop's own
 devices in it (VSTEER free at the offset, the OTA balanced at its
 operating point by a source in series with the detector) and turned into
 frequency noise by the whole circuit's own response: two transients at
