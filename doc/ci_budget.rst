@@ -458,7 +458,10 @@ same circuits and figures and the held tail's model before its low offsets
 were mended, took 34.6 and 205 on the same machine, so two runs of the
 same work differ by about 13% there. The ``.ci/run`` of c7ef669, which
 changes only the documents, took 34.4 minutes and 196 CPU-minutes with the
-same figures. In the first, the five configurations ran side
+same figures, and that of 7785d5f, again documents only, 43.1 minutes and
+265 CPU-minutes (model 3577 s, ``top`` 3233 s, ``startup`` 2197 s) with the
+same phase noise, start-up, K_VCO ratio and pushing, the figures compared;
+the cause of the slower run was not looked into. In the first, the five configurations ran side
 by side in 1791 s: ``signoff/vco.toml`` 8959 s of cpu with its longest run
 403 s (``top``, tt, Q 6), ``signoff/crossings.toml`` 1210 s,
 ``signoff/slow_hot.toml`` 360 s (its one run 554 s of wall time beside the

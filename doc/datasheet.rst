@@ -91,9 +91,7 @@ code selects binary-weighted MIM units, and VCTRL tunes three MIM-coupled
 groups of pfet varactors within the band (see Tuning plan). The varactors'
 gate levels come from the amplitude loop's reference, which stays on while
 EN is low, so they are settled at an enable that comes after the reference
-and the tail's bias have settled. After power-up the taps and the gate of
-the tail's fixed part, behind its bias filter, settle more slowly than the
-set point.
+and the tail's bias have settled (Integration notes).
 
 The register in ``vco_ctrl`` loads b_in when load is high at a rising edge
 of clk. b_in and load must come from clk's domain with the setup and hold
@@ -348,9 +346,9 @@ are counted as they are at the balanced bias point, where they are
 noisiest, so that term errs high. Every term but the tail's response, the
 taps' term among them, is taken at the model's own 2.44 GHz point, code 7
 at 0.99 V at Q 6 (0.84 V at Q 8), and not at code 7 and 1.2 V, where the
-transistors' sweep puts 2.44 GHz (see K_VCO). At tt, Q 6, the terms alone give (the ``model``
-bench, schematic tail, loop and tap string, extracted core and tuning
-network):
+transistors' sweep puts 2.44 GHz (see K_VCO). At tt, Q 6, the terms alone
+give (the ``model`` bench, schematic tail, loop and tap string, extracted
+core and tuning network):
 
 .. list-table::
    :header-rows: 1

@@ -649,4 +649,4 @@ and blocks.
        is above the model's term.
      - moderate
      - Datasheet narrowed; circuit unchanged.
-     - no row.
+     - none: no row or bench.

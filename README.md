@@ -215,10 +215,9 @@ out. The model prints the K_VCO ratio over 0.2 to 1.6 V at codes 0 and 15
 K_VCO against modulation frequency from an AC run of the tuning network
 through each group's gate feed. Phase noise is an estimate from `.noise`
 of each block at its bias point, the varactor taps' and feeds' noise
-through each group's K_VCO included, all but the tail's response at the
-model's own 2.44 GHz point (code 7 at 0.99 V at Q 6), and
-`doc/datasheet.rst` lists its terms. The tail's noise near the carrier is taken with the loop's own
-devices in it (VSTEER free at the offset, the OTA balanced at its
+through each group's K_VCO included, and `doc/datasheet.rst` lists its
+terms and the point they are taken at. The tail's noise near the carrier
+is taken with the loop's own devices in it (VSTEER free at the offset, the OTA balanced at its
 operating point by a source in series with the detector) and turned into
 frequency noise by the whole circuit's own response: two transients at
 tt, with and without a 250 uA step drawn out of the tail 1 us after
@@ -340,7 +339,7 @@ phase-noise term), `top` (1988 s) and `startup` (1291 s, with 717 s more at
 the crossings) first. The previous revision took 129 and 138 CPU-minutes in
 two runs; the held tail's runs add about 25 CPU-minutes
 (`doc/ci_budget.rst`), and a run of d10c12a on the same machine, with the
-same figures, took 205; that of c7ef669 took 34.4 minutes and 196 CPU-minutes. This is over the 120 CPU-minutes and 20 minutes CI
+same figures, took 205; that of c7ef669 took 34.4 minutes and 196 CPU-minutes, and that of 7785d5f 43.1 and 265. This is over the 120 CPU-minutes and 20 minutes CI
 aims at, which is listed in
 `signoff/pending`. `make test` prints these figures for each
 configuration. `signoff/blocks.toml` holds the undrawn blocks and the
